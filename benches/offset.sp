@@ -1,0 +1,29 @@
+* ============================================================================
+* offset.sp   residual offset from fixed inputs at +/-1 and +/-0.3 mV
+* ============================================================================
+
+.param vcm=1.1
+.include $ROOT/spice/dowchop_core.spice
+.include $ROOT/benches/dowchop_seq_cosim.spice
+.include $ROOT/benches/slicer_fixture.spice
+.include $ROOT/benches/offset_stimulus.spice
+
+* input in volts
+EDIFF DIFF 0 PAT 0 1
+
+* test pins held low
+VTEST TESTS  0 0
+RTEST TESTS  TEST 1k
+VPHS  PHASES 0 0
+RPHS  PHASES PHASE 1k
+
+* slicer
+XDUT INP INN IREF CLK REQA REQB REQS CHOPR POLA POLB DEC VDD 0 dowchop_core
+XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 0
++    dowchop_seq_cosim
+
+.control
+save v(dec) v(vdd)
+tran 20p 0.89u 0 100p
+write offset.raw v(dec) v(vdd)
+.endc

@@ -1,0 +1,110 @@
+* ============================================================================
+* preamp.sp   preamplifier gain, switch resistance and track settling
+* ============================================================================
+
+.param vcm=1.1 vstep=2m
+.include ../spice/dowchop_inchop.spice
+.include ../spice/dowchop_preamp.spice
+.include ../spice/dowchop_outchop.spice
+
+* supplies and reference
+VDD   VDD   0 {vdd}
+VREF  VREFS 0 {vdd}
+IREF  VREFS IREF 10u
+
+* input, INP - INN = V(DIFF) about vcm, a step at 2 ns for the transient
+VDIFF DIFF  0 DC 0 PWL(0 0 2n 0 2.1n {vstep})
+VCM   CM    0 {vcm}
+EINP  INPS  CM DIFF 0 0.5
+EINN  INNS  CM DIFF 0 -0.5
+RINP  INPS  INP 1k
+RINN  INNS  INN 1k
+
+* gate drive at the rails
+VGHI  GHIS  0 {vdd}
+VGLO  GLOS  0 0
+RGHI  GHIS  GHI 1k
+RGLO  GLOS  GLO 1k
+
+* ----------------------------------------------------------------------------
+* signal path
+* ----------------------------------------------------------------------------
+* input chopper straight, pair A tracks straight, pair B, resets and share off
+
+XCHOP INP INN PINP PINN GHI GLO GLO GHI VDD 0 dowchop_inchop
+XPRE  PINP PINN POUTP POUTN IREF VDD 0 dowchop_preamp
+XOUT  POUTP POUTN BP BN GHI GLO GLO GHI GLO GHI GLO GHI GLO GHI GLO GHI GLO GHI
++     VDD 0 dowchop_outchop
+
+* wire estimates of the core
+CWPI1 PINP  0 5f
+CWPI2 PINN  0 5f
+CWPO1 POUTP 0 10f
+CWPO2 POUTN 0 10f
+CWB1  BP    0 4f
+CWB2  BN    0 4f
+
+* ----------------------------------------------------------------------------
+* switch resistance
+* ----------------------------------------------------------------------------
+* Each copy holds 1 mV across one closed gate. The A plates are internal to
+* the output chopper, so the straight switch of pair B, the same devices, is
+* measured at the output common mode instead.
+
+* input chopper at vcm
+XRCH  CM CM CHP CHN GHI GLO GLO GHI VDD 0 dowchop_inchop
+VCHP  CHP   0 {vcm-1m}
+VCHN  CHN   0 {vcm-1m}
+
+* sampling switch at the output common mode
+BCMO  CMO   0 V=0.5*(V(POUTP)+V(POUTN))
+BTRP  TRPS  0 V=V(CMO)-1m
+BTRN  TRNS  0 V=V(CMO)-1m
+VTRP  TRP   TRPS 0
+VTRN  TRN   TRNS 0
+XRTR  CMO CMO TRP TRN GLO GHI GLO GHI GHI GLO GLO GHI GLO GHI GLO GHI GLO GHI
++     VDD 0 dowchop_outchop
+
+.control
+set num_threads=1
+save v(poutp) v(poutn) v(xout.ap) v(xout.an) v(xpre.tail) v(xpre.tailx)
++    i(vchp) i(vtrp) v(cmo)
+
+* operating point
+op
+let out_cm_v = 0.5*(v(xout.ap)+v(xout.an))
+let ron_chop_kohm = 1e-3/i(vchp)/1e3
+let ron_track_kohm = 1e-3/i(vtrp)/1e3
+
+* Tail headroom. The self-cascode holds the mirror devices at the drain
+* voltage of the reference branch, below their vdsat, so the tail node's
+* room is that of the cascode devices alone.
+let tail_v = v(xpre.tail)
+let tailx_v = v(xpre.tailx)
+let vdsat_mirror_v = @m.xpre.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_cascode_v = @m.xpre.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+let vds_tail_margin_v = tail_v - tailx_v - vdsat_cascode_v
+print out_cm_v ron_chop_kohm ron_track_kohm
+print tail_v tailx_v vdsat_mirror_v vdsat_cascode_v vds_tail_margin_v
+
+* gain about zero
+dc VDIFF -1m 1m 1m
+let vout = v(xout.ap) - v(xout.an)
+let gain = (vout[2] - vout[0])/2e-3
+print gain
+
+* Track settling. The window is taken as 13.5 ns, the track window at tt,
+* and the step also passes the preamplifier's own output pole.
+tran 10p 150n 0 10p
+let plate = v(xout.ap) - v(xout.an)
+meas tran plate_start find plate at=1.9n
+meas tran plate_final find plate at=150n
+meas tran plate_window find plate at=15.55n
+let plate_63 = plate_start + 0.632*(plate_final - plate_start)
+meas tran time_63 when plate=plate_63 rise=1
+let tau_ns = (time_63 - 2.05n)/1n
+let settled_fraction = (plate_window - plate_start)/(plate_final - plate_start)
+print tau_ns settled_fraction
+.endc
+
+.end

@@ -1,0 +1,85 @@
+# =============================================================================
+# dowchop/decisions.py
+# Decisions of fixed-input slicer runs: offset and delay
+# =============================================================================
+
+"""Figures of the offset and delay benches from their raw files.
+
+Run as ``python3 -m dowchop.decisions offset RAW`` or ``... delay RAW``.
+"""
+
+from __future__ import annotations
+
+import sys
+
+import numpy as np
+
+from . import stimulus
+from .measure import MeasureError, crossing_time
+from .rawfile import read_raw
+
+
+def decisions(time, dec, high, slots):
+    """DEC read at the end of each slot's strobe half-cycle, as 0 or 1."""
+    if time[-1] < stimulus.decision_read(slots - 1):
+        raise MeasureError(f"run ends at {time[-1]:.4g} s, before the last decision is read")
+    reads = [stimulus.decision_read(slot) for slot in range(slots)]
+    return [int(value > high / 2) for value in np.interp(reads, time, dec)]
+
+
+def offset_figures(levels, decided):
+    """Share of levels decided right, grouped by magnitude: 1 when all are right."""
+    per_slot = stimulus.decision_levels(levels)
+    if len(decided) != len(per_slot):
+        raise MeasureError(f"{len(decided)} decisions for {len(per_slot)} slots")
+    right = {}
+    for volts, bit in zip(per_slot, decided):
+        magnitude = round(abs(volts) * 1e6)
+        right.setdefault(magnitude, []).append(bit == int(volts > 0))
+    return {magnitude: int(all(marks)) for magnitude, marks in right.items()}
+
+
+def strobe_delays(time, strobe, dec, high, levels):
+    """Strobe-to-DEC delay of every decision that changes DEC, split by edge."""
+    per_slot = stimulus.decision_levels(levels)
+    delays = {"rise": [], "fall": []}
+    for slot in range(1, len(per_slot)):
+        now, before = int(per_slot[slot] > 0), int(per_slot[slot - 1] > 0)
+        if now == before:
+            continue
+        window_start = stimulus.edge_time(stimulus.FIRST_SLOT_EDGE + 2 * slot + 2)
+        strobe_time = crossing_time(time, strobe, high / 2, "rising", window_start)
+        direction = "rising" if now else "falling"
+        out_time = crossing_time(time, dec, high / 2, direction, strobe_time)
+        if out_time > stimulus.decision_read(slot):
+            raise MeasureError(f"DEC of slot {slot} settles after its read time")
+        delays["rise" if now else "fall"].append(out_time - strobe_time)
+    if not delays["rise"] or not delays["fall"]:
+        raise MeasureError("the run holds no decision of one polarity")
+    return delays
+
+
+def main(argv):
+    if len(argv) != 2 or argv[0] not in ("offset", "delay"):
+        raise SystemExit("usage: python3 -m dowchop.decisions offset|delay RAW")
+    plot = read_raw(argv[1]).plot()
+    time = plot["time"]
+    high = float(np.max(plot["vdd"]))
+    if argv[0] == "offset":
+        levels = stimulus.OFFSET_LEVELS
+        decided = decisions(time, plot["dec"], high, len(stimulus.decision_levels(levels)))
+        figures = offset_figures(levels, decided)
+        print(f"* decisions {''.join(map(str, decided))}")
+        print(f"within_1mv = {figures[1000]}")
+        print(f"within_0p3mv = {figures[300]}")
+    else:
+        delays = strobe_delays(time, plot["xdut.stb"], plot["dec"], high, stimulus.DELAY_LEVELS)
+        rise, fall = max(delays["rise"]), max(delays["fall"])
+        print(f"rise_ns = {rise * 1e9:.4f}")
+        print(f"fall_ns = {fall * 1e9:.4f}")
+        print(f"strobe_to_out_ns = {max(rise, fall) * 1e9:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
