@@ -23,7 +23,7 @@ XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 
 +    dowchop_seq_cosim
 
 .control
-save v(dec) v(vdd)
+save v(dec) v(vdd) v(xdut.stb) v(xdut.bp) v(xdut.bn)
 tran 20p 0.89u 0 100p
-write offset.raw v(dec) v(vdd)
+write offset.raw v(dec) v(vdd) v(xdut.stb) v(xdut.bp) v(xdut.bn)
 .endc

@@ -45,16 +45,20 @@ RPOLB POLBS  POLB 1k
 XPG   CLK REQA REQB REQS CHOPR POLA POLB CS CSB CX CXB TAS TASB TAX TAXB
 +     TBS TBSB TBX TBXB RA RAB RB RBB SH SHB STB VDD 0 dowchop_phasegen
 
-* Switch channels near 1.2 V, 20 mV apart so the StrongARM resolves at once
+* channels near 1.2 V, 20 mV apart so the StrongARM never stalls
 VLDP  LDPS   0 1.21
 VLDN  LDNS   0 1.19
 RLIP  LDPS   LIP 1k
 RLIN  LDNS   LIN 1k
 RLOP  LDPS   LOP 1k
 RLON  LDNS   LON 1k
+
+* input chopper, outputs held near its inputs
 XCHOP LIP LIN PINP PINN CS CSB CX CXB VDD 0 dowchop_inchop
 RPIP  PINP   LIP 10k
 RPIN  PINN   LIN 10k
+
+* output chopper and the StrongARM on the B plates
 XOUT  LOP LON BP BN TAS TASB TAX TAXB TBS TBSB TBX TBXB RA RAB RB RBB SH SHB
 +     VDD 0 dowchop_outchop
 XLATCH BP BN STB SETN RSTN VDD 0 dowchop_strongarm
@@ -95,7 +99,10 @@ CWST  STB    0 8f
 set num_threads=1
 save v(vdd) v(clk) v(cs) v(csb) v(cx) v(cxb) v(tas) v(tasb) v(tax) v(taxb)
 +    v(tbs) v(tbsb) v(tbx) v(tbxb) v(ra) v(rab) v(rb) v(rbb) v(sh) v(shb) v(stb)
+* four decisions and the share and strobe of the last
 tran 20p 300n 0 20p
+
+* figures from python3 -m dowchop.phases
 set filetype=binary
 write phasegen.raw v(vdd) v(clk) v(cs) v(csb) v(cx) v(cxb) v(tas) v(tasb)
 +    v(tax) v(taxb) v(tbs) v(tbsb) v(tbx) v(tbxb) v(ra) v(rab) v(rb) v(rbb)

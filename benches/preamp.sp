@@ -12,8 +12,8 @@ VDD   VDD   0 {vdd}
 VREF  VREFS 0 {vdd}
 IREF  VREFS IREF 10u
 
-* input, INP - INN = V(DIFF) about vcm, a step at 2 ns for the transient
-VDIFF DIFF  0 DC 0 PWL(0 0 2n 0 2.1n {vstep})
+* input, INP - INN = V(DIFF) about vcm
+VDIFF DIFF  0 DC {vstep}
 VCM   CM    0 {vcm}
 EINP  INPS  CM DIFF 0 0.5
 EINN  INNS  CM DIFF 0 -0.5
@@ -33,8 +33,19 @@ RGLO  GLOS  GLO 1k
 
 XCHOP INP INN PINP PINN GHI GLO GLO GHI VDD 0 dowchop_inchop
 XPRE  PINP PINN POUTP POUTN IREF VDD 0 dowchop_preamp
-XOUT  POUTP POUTN BP BN GHI GLO GLO GHI GLO GHI GLO GHI GLO GHI GLO GHI GLO GHI
+XOUT  POUTP POUTN BP BN GTR GTRB GLO GHI GLO GHI GLO GHI GRS GRSB GLO GHI GLO GHI
 +     VDD 0 dowchop_outchop
+
+* pair A track and reset drive: tracking at the operating point, then the
+* transient opens the track, resets the pair and tracks again from 2 ns
+VGTR  GTRS  0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0 1.95n 0 2.05n {vdd})
+VGTRB GTRBS 0 PWL(0 0 0.5n 0 0.6n {vdd} 1.95n {vdd} 2.05n 0)
+VGRS  GRSS  0 PWL(0 0 0.8n 0 0.9n {vdd} 1.8n {vdd} 1.9n 0)
+VGRSB GRSBS 0 PWL(0 {vdd} 0.8n {vdd} 0.9n 0 1.8n 0 1.9n {vdd})
+RGTR  GTRS  GTR  1k
+RGTRB GTRBS GTRB 1k
+RGRS  GRSS  GRS  1k
+RGRSB GRSBS GRSB 1k
 
 * wire estimates of the core
 CWPI1 PINP  0 5f
@@ -93,16 +104,17 @@ let vout = v(xout.ap) - v(xout.an)
 let gain = (vout[2] - vout[0])/2e-3
 print gain
 
-* Track settling. The window is taken as 13.5 ns, the track window at tt,
-* and the step also passes the preamplifier's own output pole.
-tran 10p 150n 0 10p
+* Track settling from a reset pair with the input already applied, as in
+* operation. The window is 12 ns, the shortest track window over the corners,
+* counted from the track edge at 2 ns.
+tran 10p 100n 0 10p
 let plate = v(xout.ap) - v(xout.an)
-meas tran plate_start find plate at=1.9n
-meas tran plate_final find plate at=150n
-meas tran plate_window find plate at=15.55n
+meas tran plate_start find plate at=1.95n
+meas tran plate_final find plate at=100n
+meas tran plate_window find plate at=14n
 let plate_63 = plate_start + 0.632*(plate_final - plate_start)
 meas tran time_63 when plate=plate_63 rise=1
-let tau_ns = (time_63 - 2.05n)/1n
+let tau_ns = (time_63 - 2n)/1n
 let settled_fraction = (plate_window - plate_start)/(plate_final - plate_start)
 print tau_ns settled_fraction
 .endc

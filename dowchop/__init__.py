@@ -3,37 +3,33 @@
 # Measurement package of the dowchop slicer
 # =============================================================================
 
-from .measure import (
-    BisectionReadout,
-    MeasureError,
-    PhaseOffsets,
-    Threshold,
-    bisection_readout,
-    bisection_steps,
-    bisection_threshold,
-    crossing_time,
-    edge_delay,
-    phase_offsets,
-    staircase_threshold,
-    worst_case,
-)
-from .rawfile import Plot, RawFile, RawFileError, read_raw
+from importlib import import_module
 
-__all__ = [
-    "BisectionReadout",
-    "MeasureError",
-    "PhaseOffsets",
-    "Plot",
-    "RawFile",
-    "RawFileError",
-    "Threshold",
-    "bisection_readout",
-    "bisection_steps",
-    "bisection_threshold",
-    "crossing_time",
-    "edge_delay",
-    "phase_offsets",
-    "read_raw",
-    "staircase_threshold",
-    "worst_case",
-]
+_EXPORTS = {
+    "BisectionReadout":    "measure",
+    "MeasureError":        "measure",
+    "PhaseOffsets":        "measure",
+    "Threshold":           "measure",
+    "bisection_readout":   "measure",
+    "bisection_steps":     "measure",
+    "bisection_threshold": "measure",
+    "crossing_time":       "measure",
+    "edge_delay":          "measure",
+    "phase_offsets":       "measure",
+    "staircase_threshold": "measure",
+    "worst_case":          "measure",
+    "Plot":                "rawfile",
+    "RawFile":             "rawfile",
+    "RawFileError":        "rawfile",
+    "read_raw":            "rawfile",
+}
+
+__all__ = sorted(_EXPORTS)
+
+
+# Names are imported on first use, so that `python3 -m dowchop.measure`
+# does not find its own module already loaded by the package.
+def __getattr__(name):
+    if name not in _EXPORTS:
+        raise AttributeError(f"module 'dowchop' has no attribute '{name}'")
+    return getattr(import_module(f".{_EXPORTS[name]}", __name__), name)

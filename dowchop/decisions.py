@@ -39,6 +39,36 @@ def offset_figures(levels, decided):
     return {magnitude: int(all(marks)) for magnitude, marks in right.items()}
 
 
+def held_differences(time, strobe, held, high, slots):
+    """Latch input V(BP) - V(BN) just before each slot's strobe."""
+    values = []
+    for slot in range(slots):
+        window_start = stimulus.edge_time(stimulus.FIRST_SLOT_EDGE + 2 * slot + 2)
+        strobe_time = crossing_time(time, strobe, high / 2, "rising", window_start)
+        values.append(float(np.interp(strobe_time - 0.2e-9, time, held)))
+    return values
+
+
+def prelatch_offset(levels, held):
+    """Input-referred offset of the chain ahead of the latch, from the +/- pair of largest levels.
+
+    The held difference is taken as gain * (input - offset), so the two
+    largest levels of opposite sign give both gain and offset. The latch's
+    own offset is not in it.
+    """
+    per_slot = stimulus.decision_levels(levels)
+    top = max(abs(volts) for volts in per_slot)
+    positive = [value for volts, value in zip(per_slot, held) if volts == top]
+    negative = [value for volts, value in zip(per_slot, held) if volts == -top]
+    if not positive or not negative:
+        raise MeasureError("the run holds no +/- pair of its largest level")
+    high_mean, low_mean = np.mean(positive), np.mean(negative)
+    gain = (high_mean - low_mean) / (2 * top)
+    if gain <= 0:
+        raise MeasureError(f"held difference does not follow the input (gain {gain:g})")
+    return -(high_mean + low_mean) / 2 / gain, gain
+
+
 def strobe_delays(time, strobe, dec, high, levels):
     """Strobe-to-DEC delay of every decision that changes DEC, split by edge."""
     per_slot = stimulus.decision_levels(levels)
@@ -69,7 +99,12 @@ def main(argv):
         levels = stimulus.OFFSET_LEVELS
         decided = decisions(time, plot["dec"], high, len(stimulus.decision_levels(levels)))
         figures = offset_figures(levels, decided)
+        held = held_differences(time, plot["xdut.stb"], plot["xdut.bp"] - plot["xdut.bn"],
+                                high, len(decided))
+        offset, gain = prelatch_offset(levels, held)
         print(f"* decisions {''.join(map(str, decided))}")
+        print(f"prelatch_offset_mv = {offset * 1e3:.4f}")
+        print(f"gain_to_latch = {gain:.3f}")
         print(f"within_1mv = {figures[1000]}")
         print(f"within_0p3mv = {figures[300]}")
     else:

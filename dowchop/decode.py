@@ -38,17 +38,25 @@ def voted_symbols(time, sym, sym_valid, high):
 def compare(voted, expected, first_vote):
     """Errors and symbols compared: each expected symbol needs one vote on its own edge.
 
-    A vote more than a quarter clock from the edge where its symbol is due
-    counts as an error, and so does a missing or an extra vote.
+    Every vote is given to the nearest edge where a symbol is due. A symbol
+    whose edge gets no vote, more than one, one off by a quarter clock or
+    more, or the wrong bit is an error, and so is a vote more than half a
+    symbol from every due edge.
     """
+    symbol = stimulus.CLOCKS_PER_SYMBOL * stimulus.CLOCK_PERIOD
+    due_times = [first_vote + index * symbol for index in range(len(expected))]
+    given = [[] for _ in expected]
     errors = 0
-    for index, bit in enumerate(expected):
-        due = first_vote + index * stimulus.CLOCKS_PER_SYMBOL * stimulus.CLOCK_PERIOD
-        near = [value for when, value in voted if abs(when - due) < stimulus.CLOCK_PERIOD / 4]
-        errors += len(near) != 1 or near[0] != bit
-    late = first_vote + len(expected) * stimulus.CLOCKS_PER_SYMBOL * stimulus.CLOCK_PERIOD
-    early = first_vote - stimulus.CLOCK_PERIOD / 4
-    errors += sum(when < early or when > late - stimulus.CLOCK_PERIOD / 4 for when, _ in voted)
+    for when, bit in voted:
+        distances = [abs(when - due) for due in due_times]
+        nearest = min(range(len(due_times)), key=distances.__getitem__)
+        if distances[nearest] > symbol / 2:
+            errors += 1
+        else:
+            given[nearest].append((distances[nearest], bit))
+    for bit, votes in zip(expected, given):
+        errors += not (len(votes) == 1 and votes[0][0] < stimulus.CLOCK_PERIOD / 4
+                       and votes[0][1] == bit)
     return errors, len(expected)
 
 

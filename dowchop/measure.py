@@ -6,6 +6,7 @@
 from __future__ import annotations
 
 import math
+import sys
 from dataclasses import dataclass
 
 import numpy as np
@@ -47,11 +48,16 @@ class BisectionReadout:
     chopped: Threshold | None = None
 
     @property
-    def readout_error(self):
-        """Residual offset from the two phases minus the chopped threshold."""
+    def readout_difference(self):
+        """Residual offset read in test mode minus the chopped threshold."""
         if self.chopped is None:
             raise MeasureError("the run holds no chopped bisection")
         return self.residual - self.chopped.value
+
+    # A magnitude, because the row that judges it has a maximum only
+    @property
+    def readout_error(self):
+        return abs(self.readout_difference)
 
 
 # -----------------------------------------------------------------------------
@@ -321,27 +327,27 @@ def bisection_steps(text):
         if missing:
             raise MeasureError(f"line {number}: step lacks {', '.join(missing)}: {line.strip()!r}")
 
+        # Phase as a number or a name
         state = values["phase"].lower()
-        number = _number_or_text(state)
-        if number in (0.0, 1.0) and not isinstance(number, str):
-            state = str(int(number))
+        if _number(state) in (0.0, 1.0):
+            state = str(int(_number(state)))
         if state not in STATES:
             raise MeasureError(f"line {number}: phase '{values['phase']}' is not 0, 1 or chop")
-        try:
-            level = float(values["input_mv"])
-        except ValueError:
-            raise MeasureError(f"line {number}: input_mv '{values['input_mv']}' is not a number") from None
+        level = _number(values["input_mv"])
+        if level is None:
+            raise MeasureError(f"line {number}: input_mv '{values['input_mv']}' is not a number")
         level = _finite(level, f"line {number}")
-        decision = _decision(_number_or_text(values["dec"]), f"line {number}")
+        decision = _decision(values["dec"] if _number(values["dec"]) is None else _number(values["dec"]),
+                             f"line {number}")
         steps.setdefault(state, []).append((level, decision))
     return steps
 
 
-def _number_or_text(text):
+def _number(text):
     try:
         return float(text)
     except ValueError:
-        return text
+        return None
 
 
 def bisection_readout(text):
@@ -377,8 +383,6 @@ def bisection_readout(text):
 # -----------------------------------------------------------------------------
 
 def main(argv=None):
-    import sys
-
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1:
         print("usage: python3 -m dowchop.measure LOG", file=sys.stderr)
@@ -399,6 +403,7 @@ def main(argv=None):
     print(f"raw_mv = {readout.raw:.4f}")
     if readout.chopped is not None:
         print(f"threshold_chopped_mv = {readout.chopped.value:.4f}")
+        print(f"readout_difference_mv = {readout.readout_difference:.4f}")
         print(f"readout_error_mv = {readout.readout_error:.4f}")
     return 0
 

@@ -1,7 +1,7 @@
 * Inverter and driver delays at corner @CORNER@
 * =============================================================================
 * dowchop/tables_fo4.sp
-* Phase generator gate delays into fan-out of 4 and 40 fF
+* Gate delays into fan-out of four and 40 fF
 * =============================================================================
 
 .include corner.spice

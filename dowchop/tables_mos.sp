@@ -1,7 +1,7 @@
 * Gate sweeps and input pair operating point at corner @CORNER@
 * =============================================================================
 * dowchop/tables_mos.sp
-* Gate sweeps of kit MOS devices for gm/ID tables
+* Gate sweeps and input pair operating point
 * =============================================================================
 
 .include corner.spice

@@ -8,49 +8,51 @@
 + RA RAB RB RBB SH SHB VDD VSS
 
 * pair A, straight
-* lvt 1/0.15 and 2/0.35 give under 5 kOhm from 0.93 V to 1.45 V of output common mode
-XNAS1 INP TAS AP  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPAS1 INP TASB AP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNAS2 INN TAS AN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPAS2 INN TASB AN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt 2.5/0.15 and 4/0.35: about 5 kOhm at ss cold on the 0.93 V output common mode, 1.4 kOhm at ff hot
+XNAS1 INP TAS AP  VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPAS1 INP TASB AP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNAS2 INN TAS AN  VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPAS2 INN TASB AN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pair A, crossed
-XNAX1 INP TAX AN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPAX1 INP TAXB AN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNAX2 INN TAX AP  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPAX2 INN TAXB AP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNAX1 INP TAX AN  VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPAX1 INP TAXB AN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNAX2 INN TAX AP  VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPAX2 INN TAXB AP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pair B, straight
-XNBS1 INP TBS BP  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPBS1 INP TBSB BP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNBS2 INN TBS BN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPBS2 INN TBSB BN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNBS1 INP TBS BP  VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPBS1 INP TBSB BP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNBS2 INN TBS BN  VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPBS2 INN TBSB BN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pair B, crossed
-XNBX1 INP TBX BN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPBX1 INP TBXB BN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNBX2 INN TBX BP  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPBX2 INN TBXB BP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNBX1 INP TBX BN  VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPBX1 INP TBXB BN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNBX2 INN TBX BP  VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPBX2 INN TBXB BP VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * differential resets
 * same devices as a sampling switch, so both pairs reset alike
-XNRA AP RA AN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPRA AP RAB AN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNRB BP RB BN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPRB BP RBB BN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNRA AP RA AN  VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPRA AP RAB AN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNRB BP RB BN  VSS sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XPRB BP RBB BN VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * share switches
+* only charge moves through them in a whole half-cycle, so they stay small
 XNSHP AP SH BP  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPSHP AP SHB BP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNSHN AN SH BN  VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPSHN AN SHB BN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sampling capacitors
-* 7 x 7 um is about 100 fF: kT/C near 20 uV at the input, RC under 5 ns at ss hot
-XCAP AP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCAN AN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCBP BP VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-XCBN BN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 5 x 5 um is about 50 fF, as much again as the latch input it shares with:
+* kT/C stays near 20 uV at the input and the pair settles to 92% in 12 ns at ss hot
+XCAP AP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCAN AN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCBP BP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCBN BN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * latch-load replica on pair A
 * StrongARM input pair in its reset state (drains at VDD, tail off), so

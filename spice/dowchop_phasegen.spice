@@ -27,6 +27,12 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends dowchop_pg_slow
 
+* longer still, for the chopper's break-before-make sense
+.subckt dowchop_pg_slower A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends dowchop_pg_slower
+
 .subckt dowchop_pg_nand2 A B Y VDD VSS
 XMN1 Y A N1  VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 XMN2 N1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
@@ -88,11 +94,11 @@ XD3 D2  D3   VDD VSS dowchop_pg_slow
 XD4 D3  CKBD VDD VSS dowchop_pg_slow
 XPUL CKB D3 PULN VDD VSS dowchop_pg_nand2
 
-* pair resets
-XRA  PULN REQAB RA0 VDD VSS dowchop_pg_nor2
+* pair resets, after the share is sensed off so no reset shorts a shared pair
+XRA  PULN REQAB SHL RA0 VDD VSS dowchop_pg_nor3
 XRAB RA0  RAB VDD VSS dowchop_pg_drv
 XRAD RAB  RA  VDD VSS dowchop_pg_drv
-XRB  PULN REQBB RB0 VDD VSS dowchop_pg_nor2
+XRB  PULN REQBB SHL RB0 VDD VSS dowchop_pg_nor3
 XRBB RB0  RBB VDD VSS dowchop_pg_drv
 XRBD RBB  RB  VDD VSS dowchop_pg_drv
 
@@ -128,10 +134,10 @@ XTRK OFFA OFFB TRK VDD VSS dowchop_pg_nand2
 XSH   CKB REQSB TRK SH0 VDD VSS dowchop_pg_nor3
 XSHB  SH0 SHB VDD VSS dowchop_pg_drv
 XSHD  SHB SH  VDD VSS dowchop_pg_drv
-XSHS  SHB SHS VDD VSS dowchop_pg_inv
+XSHL  SHB SHL VDD VSS dowchop_pg_slow
 
 * strobe, in the low half of a decision's first clock after the share is off
-XST   CK REQAB SHS STN VDD VSS dowchop_pg_nor3
+XST   CK REQAB SHL STN VDD VSS dowchop_pg_nor3
 XSTB  STN STBB VDD VSS dowchop_pg_drv
 XSTD  STBB STB VDD VSS dowchop_pg_drv
 
@@ -151,7 +157,7 @@ XCSB  CS0 CSB VDD VSS dowchop_pg_drv
 XCSD  CSB CS  VDD VSS dowchop_pg_drv
 XCXB  CX0 CXB VDD VSS dowchop_pg_drv
 XCXD  CXB CX  VDD VSS dowchop_pg_drv
-XCSS  CSB CSS VDD VSS dowchop_pg_slow
-XCXS  CXB CXS VDD VSS dowchop_pg_slow
+XCSS  CSB CSS VDD VSS dowchop_pg_slower
+XCXS  CXB CXS VDD VSS dowchop_pg_slower
 
 .ends dowchop_phasegen

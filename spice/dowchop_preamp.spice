@@ -1,21 +1,23 @@
 * ============================================================================
 * dowchop_preamp.spice   NMOS differential preamplifier with cascode tail
 * ============================================================================
-* OUTP rises with V(INP) - V(INN). Gain = (gm/ID) * ID * RL, about 14 at ss cold.
+* OUTP rises with V(INP) - V(INN). Gain = (gm/ID) * ID * RL: 14.9 at ss cold,
+* 12.0 at ss hot.
 
 .subckt dowchop_preamp INP INN OUTP OUTN IREF VDD VSS
 
 * input pair, ABBA halves
-* lvt for weak inversion: W/L = 176 a side gives gm/ID near 28 at -40 C and 18 at 85 C
-XM1A OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.5 nf=4 ad=7.04 as=7.04 pd=24 ps=24
-XM2A OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.5 nf=4 ad=7.04 as=7.04 pd=24 ps=24
-XM2B OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.5 nf=4 ad=7.04 as=7.04 pd=24 ps=24
-XM1B OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.5 nf=4 ad=7.04 as=7.04 pd=24 ps=24
+* lvt in weak inversion: W/L = 264 a side keeps gm/ID near 21 at 85 C
+XM1A OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=66 l=0.5 nf=6 ad=10.56 as=10.56 pd=36 ps=36
+XM2A OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=66 l=0.5 nf=6 ad=10.56 as=10.56 pd=36 ps=36
+XM2B OUTP INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=66 l=0.5 nf=6 ad=10.56 as=10.56 pd=36 ps=36
+XM1B OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=66 l=0.5 nf=6 ad=10.56 as=10.56 pd=36 ps=36
 
 * loads
-* 62 um of 0.69 um res_high_po is about 30 kOhm: ID*RL near 0.6 V keeps the output common mode above 0.93 V
-XRL1 VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=62
-XRL2 VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=62
+* 66.5 um of 0.69 um res_high_po is about 31 kOhm: ID*RL near 0.65 V at res high
+* sets gain 12 at ss hot and leaves 0.93 V of output common mode at ss cold
+XRL1 VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=66.5
+XRL2 VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=66.5
 
 * reference branch, self-cascode
 * L = 2 keeps the mirror's lambda error small; W = 4 puts it in moderate inversion at 10 uA

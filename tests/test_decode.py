@@ -123,10 +123,6 @@ def test_votes_a_clock_late_fail_every_symbol(folder, capsys):
     assert figures(capsys, [str(raw)]) == (12, 12)
 
 
-@pytest.mark.xfail(
-    strict=True,
-    reason="decode.compare counts extra votes only outside the pattern, not between due edges",
-)
 def test_stray_vote_between_symbols_is_counted(folder, capsys):
     votes = clean_votes(PATTERN)
     votes.append((stimulus.vote_time(4) + SYMBOL / 2, 1))

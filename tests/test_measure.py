@@ -351,9 +351,10 @@ def test_readout_case():
     assert [readout.phase0.resolution, readout.phase1.resolution, readout.chopped.resolution] == (
         pytest.approx(resolutions, abs=1e-9)
     )
-    assert readout.readout_error == pytest.approx(
-        float(expect["residual_mv"]) - float(expect["chopped_mv"]), abs=1e-9
-    )
+    difference = float(expect["residual_mv"]) - float(expect["chopped_mv"])
+    assert difference < 0
+    assert readout.readout_difference == pytest.approx(difference, abs=1e-9)
+    assert readout.readout_error == pytest.approx(-difference, abs=1e-9)
 
 
 @pytest.mark.parametrize(
@@ -376,6 +377,8 @@ def test_readout_known_answers(phase0, phase1, residual, raw):
     assert readout.chopped is None
     with pytest.raises(MeasureError, match="no chopped"):
         readout.readout_error
+    with pytest.raises(MeasureError, match="no chopped"):
+        readout.readout_difference
 
 
 def test_readout_swapped_phases_flip_raw_sign():
@@ -397,7 +400,8 @@ def test_readout_mirrored_inputs_flip_both_signs():
     mirrored = bisection_readout(step_lines(mirrored))
     assert mirrored.residual == pytest.approx(-straight.residual, abs=0.04)
     assert mirrored.raw == pytest.approx(-straight.raw, abs=0.04)
-    assert mirrored.readout_error == pytest.approx(-straight.readout_error, abs=0.06)
+    assert mirrored.readout_difference == pytest.approx(-straight.readout_difference, abs=0.06)
+    assert mirrored.readout_error == pytest.approx(straight.readout_error, abs=0.06)
     assert straight.residual > 0.3 and mirrored.residual < -0.3
 
 
@@ -435,7 +439,7 @@ def test_steps_accept_ngspice_numbers():
 )
 def test_garbled_step_fails(line, message):
     text = step_lines(records_for(0.5, -0.5)) + line + "\n"
-    with pytest.raises(MeasureError, match=message):
+    with pytest.raises(MeasureError, match=f"^line 19: .*{message}"):
         bisection_readout(text)
 
 
@@ -465,9 +469,21 @@ def test_readout_command(tmp_path, capsys):
     )
     assert float(printed["residual_mv"]) == pytest.approx(0.359375, abs=1e-4)
     assert float(printed["raw_mv"]) == pytest.approx(2.0, abs=1e-4)
-    assert float(printed["readout_error_mv"]) == pytest.approx(0.359375 - 0.425, abs=1e-4)
+    assert float(printed["readout_difference_mv"]) == pytest.approx(0.359375 - 0.425, abs=1e-4)
+    assert float(printed["readout_error_mv"]) == pytest.approx(0.425 - 0.359375, abs=1e-4)
 
     assert measure.main([str(tmp_path / "absent.log")]) == 1
     garbled = tmp_path / "garbled.log"
     garbled.write_text("bisect phase=0 input_mv=1\n")
     assert measure.main([str(garbled)]) == 1
+
+
+def test_package_exports():
+    import dowchop
+    from dowchop import rawfile
+
+    for name in dowchop.__all__:
+        module = measure if hasattr(measure, name) else rawfile
+        assert getattr(dowchop, name) is getattr(module, name)
+    with pytest.raises(AttributeError):
+        dowchop.absent

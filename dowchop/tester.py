@@ -1,0 +1,67 @@
+# =============================================================================
+# dowchop/tester.py
+# Test-mode bisection on a production tester, with decision noise
+# =============================================================================
+
+"""Spread of the test-mode offset readout when each decision is noisy.
+
+Run as ``python3 -m dowchop.tester NOISE_UV`` with the input-referred noise
+of one decision from the noise bench. ngspice devices are silent in a
+transient, so the bisection bench decides without noise; this model puts
+the noise back to set how many decisions the tester must take at each step.
+"""
+
+from __future__ import annotations
+
+import sys
+
+import numpy as np
+
+WINDOW_MV = 8.0
+STEPS = 9
+DISCARDED = 2
+
+
+def bisect(threshold_mv, sigma_mv, decisions, rng, window_mv=WINDOW_MV, steps=STEPS):
+    """Threshold found by a bisection whose every step takes the majority of decisions."""
+    if decisions < 1 or decisions % 2 == 0:
+        raise ValueError(f"decisions must be odd and positive, not {decisions}")
+    low, high = -window_mv, window_mv
+    for _ in range(steps):
+        middle = (low + high) / 2
+        ones = np.sum(middle - threshold_mv + sigma_mv * rng.standard_normal(decisions) > 0)
+        if ones > decisions // 2:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def readout_errors(sigma_mv, decisions, trials, seed=1, raw_mv=1.5, residual_mv=0.2):
+    """Readout minus true residual over trials, both phases bisected with noise."""
+    rng = np.random.default_rng(seed)
+    errors = np.empty(trials)
+    for trial in range(trials):
+        phase0 = bisect(residual_mv + raw_mv, sigma_mv, decisions, rng)
+        phase1 = bisect(residual_mv - raw_mv, sigma_mv, decisions, rng)
+        errors[trial] = (phase0 + phase1) / 2 - residual_mv
+    return errors
+
+
+def main(argv):
+    if len(argv) != 1:
+        raise SystemExit("usage: python3 -m dowchop.tester NOISE_UV")
+    sigma_mv = float(argv[0]) / 1e3
+    if not sigma_mv > 0:
+        raise SystemExit(f"noise {argv[0]} uV is not positive")
+    print(f"* decision noise {sigma_mv * 1e3:.0f} uV rms, {STEPS} steps over +/-{WINDOW_MV:g} mV")
+    print("* decisions   rms error (mV)   worst of 2000 (mV)   share over 0.3 mV")
+    for decisions in (1, 11, 101, 301):
+        errors = readout_errors(sigma_mv, decisions, 2000)
+        print(f"* {decisions:9d}   {np.sqrt(np.mean(errors ** 2)):14.4f}   "
+              f"{np.max(np.abs(errors)):18.4f}   {np.mean(np.abs(errors) > 0.3):17.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
