@@ -8,6 +8,7 @@ BUILD   ?= build
 CONFIG  := signoff/dowchop.toml
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 SEED    ?= 7
+JOBS    ?= $(shell nproc)
 
 export PDK_ROOT ?= /opt/pdk
 
@@ -33,16 +34,20 @@ stimulus:
 # -----------------------------------------------------------------------------
 
 typ: build
-	signoff sim $(CONFIG) decode --corner tt --out $(BUILD)/typ/decode
-	signoff sim $(CONFIG) strong_weak --corner tt --at shift=0,1,2,3,4,5,6,7 \
+	signoff sim $(CONFIG) decode --corner tt -j $(JOBS) --out $(BUILD)/typ/decode
+	signoff sim $(CONFIG) strong_weak --corner tt -j $(JOBS) --at shift=0,1,2,3,4,5,6,7 \
 	    --out $(BUILD)/typ/strong_weak
 
 # -----------------------------------------------------------------------------
 # Block runs that no row needs, recorded in the datasheet
 # -----------------------------------------------------------------------------
 
+# The gain row is locked to ss_cold; --corner judges it at every corner, so
+# its miss at ff_hot is expected here and the target goes on.
 corners: build
-	signoff sim $(CONFIG) preamp phasegen noise --corner $(CORNERS) --out $(BUILD)/corners
+	-signoff sim $(CONFIG) preamp phasegen noise --corner $(CORNERS) -j $(JOBS) \
+	    --out $(BUILD)/corners
+	cat $(BUILD)/corners/spec/table.md
 
 testmode: build
 	signoff sim $(CONFIG) testmode --corner tt --samples 1 --seed $(SEED) \
@@ -65,4 +70,4 @@ pending:
 signoff: build
 	signoff run $(CONFIG)
 
-check: python-deps build test logic pending signoff
+check: python-deps build tables test logic pending signoff

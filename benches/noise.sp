@@ -3,9 +3,9 @@
 * ============================================================================
 
 .param vcm=1.1
-.include ../spice/dowchop_inchop.spice
-.include ../spice/dowchop_preamp.spice
-.include ../spice/dowchop_outchop.spice
+.include $ROOT/spice/dowchop_inchop.spice
+.include $ROOT/spice/dowchop_preamp.spice
+.include $ROOT/spice/dowchop_outchop.spice
 
 * supplies and reference
 VDD   VDD   0 {vdd}
@@ -71,6 +71,9 @@ let input_1khz_uv = noise2.out_1khz/ac1.gain/sqrt(2)*1e6
 let preamp_uv = sqrt(out_1mhz^2 - source_1mhz^2)/ac1.gain/sqrt(2)*1e6
 let load_uv = noise2.load/ac1.gain/sqrt(2)*1e6
 print input_uv input_1khz_uv preamp_uv load_uv
+
+* the tester model reads the 1 kHz figure, which keeps the 1/f band
+echo "input_1khz_uv = $&input_1khz_uv" > noise_figures.txt
 
 * The load resistors must add thermal noise, or the model lost it.
 if load_uv le 1

@@ -25,7 +25,7 @@ XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 
 
 .control
 save vdd#branch vddd#branch v(sym_valid)
-tran 20p 2.1u 0 20p
+tran 20p 2.1u 0 100p
 
 * symbols 1 to 7, each window edge 2 ns before a rising clock edge
 meas tran analog_a  avg i(vdd)  from=346.8n to=2096.8n
@@ -34,14 +34,14 @@ let analog_ua  = -1e6 * analog_a
 let digital_ua = -1e6 * digital_a
 let current_ua = analog_ua + digital_ua
 
-* SYM_VALID pulses over the run, 8 when the sequencer works
+* SYM_VALID pulses over the run, 7 when the sequencer works (edges 12, 20, ... 60)
 let valid_high = v(sym_valid) gt 0.9
 let points     = length(valid_high)
 let valid_step = valid_high[1,points-1] - valid_high[0,points-2]
 let symbols    = mean(valid_step gt 0.5) * (points - 1)
 
-echo "supply.current_ua = $&current_ua"
-echo "supply.analog_ua = $&analog_ua"
-echo "supply.digital_ua = $&digital_ua"
-echo "supply.symbols = $&symbols"
+echo "current_ua = $&current_ua"
+echo "analog_ua = $&analog_ua"
+echo "digital_ua = $&digital_ua"
+echo "symbols = $&symbols"
 .endc

@@ -48,3 +48,45 @@ outside the pattern. A known-answer test with a stray vote halfway between two
 symbols found it. Each vote is now given to the nearest edge where a symbol is
 due, and any edge with no vote, two votes, a late vote or the wrong bit is an
 error.
+
+5. Share switch still on when a pair reset began
+================================================
+
+In the first phase generator the pair resets and the strobe started on the
+clock edge itself, while the share switch that closes on the same edge was
+still turning off. A reset then shorted the shared pair for a few tens of
+picoseconds, and the strobe could start on a moving input. The share drive
+is now sensed through a slow inverter (SHL), and the resets of both pairs and
+the strobe wait for it. The phase bench prints the share-to-reset and
+share-to-strobe gaps at every corner.
+
+6. Chopper break-before-make gap too short at ff_hot
+====================================================
+
+The straight and crossed gates of the input chopper were sensed off through
+the same slow inverters as the track switches. At ff_hot the gap between one
+set opening and the other closing fell under the 0.3 ns of the plan. The
+chopper sense now uses longer inverters (L = 1.6 um).
+
+7. Preamplifier and sampling network short of their budgets
+============================================================
+
+The first sizes (pair devices 44/0.5 um, loads 62 um long, 7 x 7 um sampling
+capacitors, track switches of 1 um NMOS and 2 um PMOS) left the gain at ss_hot
+and the settling of the track window short of the plan's budgets of a gain of
+12 at ss_hot and a 5 ns time constant with cap high. The pair devices went to
+66/0.5 um for a higher gm/ID, the loads to 66.5 um, the capacitors to 5 x 5 um
+and the track and reset switches to 2.5 um NMOS and 4 um PMOS.
+
+8. Test-mode readout off by up to 0.35 mV from latch hysteresis
+===============================================================
+
+The first ten-sample test-mode run at tt read one sample 0.35 mV off the
+chopped threshold, and every bisection ended with all its decisions equal
+after the first change. The held latch input of that sample showed that the
+latch decided 1 only above about 7 mV after a 0 and already below 2 mV after
+a 1. The NAND SR latch loaded the two StrongARM outputs unequally through
+its Miller capacitance, by the state it held, so the latch favoured its
+previous decision. Isolation inverters now sit between the StrongARM and a
+NOR SR latch. The same sample then decided at 3.0 to 3.3 mV whatever the
+previous decision, and its readout error fell to 0.05 mV.

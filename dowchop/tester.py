@@ -6,7 +6,8 @@
 """Spread of the test-mode offset readout when each decision is noisy.
 
 Run as ``python3 -m dowchop.tester NOISE_UV`` with the input-referred noise
-of one decision from the noise bench. ngspice devices are silent in a
+of one decision, or as ``--figures FILE`` on the figures the noise bench
+writes. ngspice devices are silent in a
 transient, so the bisection bench decides without noise; this model puts
 the noise back to set how many decisions the tester must take at each step.
 """
@@ -48,18 +49,48 @@ def readout_errors(sigma_mv, decisions, trials, seed=1, raw_mv=1.5, residual_mv=
     return errors
 
 
-def main(argv):
-    if len(argv) != 1:
-        raise SystemExit("usage: python3 -m dowchop.tester NOISE_UV")
-    sigma_mv = float(argv[0]) / 1e3
-    if not sigma_mv > 0:
-        raise SystemExit(f"noise {argv[0]} uV is not positive")
+DECISIONS = 101
+TRIALS = 2000
+
+
+def read_noise_uv(path, name="input_1khz_uv"):
+    """The noise figure a bench wrote as 'name = value' into path."""
+    values = []
+    for line in open(path).read().splitlines():
+        key, equals, value = line.partition("=")
+        if equals and key.strip() == name:
+            values.append(float(value))
+    if len(values) != 1:
+        raise SystemExit(f"{path}: {len(values)} lines give {name}, not one")
+    return values[0]
+
+
+def table(sigma_mv):
     print(f"* decision noise {sigma_mv * 1e3:.0f} uV rms, {STEPS} steps over +/-{WINDOW_MV:g} mV")
-    print("* decisions   rms error (mV)   worst of 2000 (mV)   share over 0.3 mV")
-    for decisions in (1, 11, 101, 301):
-        errors = readout_errors(sigma_mv, decisions, 2000)
+    print(f"* decisions   rms error (mV)   worst of {TRIALS} (mV)   share over 0.3 mV")
+    for decisions in (1, 11, DECISIONS, 301):
+        errors = readout_errors(sigma_mv, decisions, TRIALS)
         print(f"* {decisions:9d}   {np.sqrt(np.mean(errors ** 2)):14.4f}   "
               f"{np.max(np.abs(errors)):18.4f}   {np.mean(np.abs(errors) > 0.3):17.4f}")
+
+
+def main(argv):
+    """NOISE_UV prints the table; --figures FILE prints the tester figures of a noise run."""
+    if len(argv) == 2 and argv[0] == "--figures":
+        noise_uv = read_noise_uv(argv[1])
+    elif len(argv) == 1 and not argv[0].startswith("-"):
+        noise_uv = float(argv[0])
+    else:
+        raise SystemExit("usage: python3 -m dowchop.tester NOISE_UV | --figures FILE")
+    sigma_mv = noise_uv / 1e3
+    if not sigma_mv > 0:
+        raise SystemExit(f"noise {noise_uv} uV is not positive")
+    table(sigma_mv)
+    single = readout_errors(sigma_mv, 1, TRIALS)
+    majority = readout_errors(sigma_mv, DECISIONS, TRIALS)
+    print(f"tester_noise_uv = {noise_uv:.2f}")
+    print(f"tester_single_error_mv = {np.max(np.abs(single)):.4f}")
+    print(f"tester_error_mv = {np.max(np.abs(majority)):.4f}")
     return 0
 
 

@@ -86,4 +86,4 @@ logic-tb: $(LOGIC_DIR)/dowchop_seq_tb.vvp
 	$(call run_figure,$<,$(LOGIC_DIR)/dowchop_seq_tb.log,logic.failures)
 
 logic-reset: $(LOGIC_DIR)/dowchop_seq_reset_tb.vvp
-	$(call run_figure,$<,$(LOGIC_DIR)/dowchop_seq_reset_tb.log,reset.unknown_outputs)
+	$(call run_figure,$<,$(LOGIC_DIR)/dowchop_seq_reset_tb.log,unknown_outputs)

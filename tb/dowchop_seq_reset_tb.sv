@@ -84,7 +84,7 @@ module dowchop_seq_reset_tb;
     test = 1'b1;
     sample_periods(16, "in test mode", 1'b1);
 
-    $display("reset.unknown_outputs = %0d", $countones(ever_unknown));
+    $display("unknown_outputs = %0d", $countones(ever_unknown));
     $finish(0);
   end
 

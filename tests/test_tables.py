@@ -251,7 +251,7 @@ def test_pair_matches_preamplifier():
         assert float(values["l"]) == tables.PAIR_LENGTH
         assert int(values["nf"]) == tables.PAIR_FINGERS
     text = tables.deck("mos", TT)
-    assert text.count(f"w=44 l=0.5 nf=4 {tables.PAIR_JUNCTIONS}") == 2
+    assert text.count(f"w=66 l=0.5 nf=6 {tables.PAIR_JUNCTIONS}") == 2
     assert "ipair       tail       0 2e-05" in text
 
 

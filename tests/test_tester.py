@@ -42,3 +42,21 @@ def test_command_rejects_missing_or_bad_noise():
         tester.main([])
     with pytest.raises(SystemExit):
         tester.main(["-5"])
+
+
+def test_figures_read_the_noise_bench_file(tmp_path, capsys):
+    figures = tmp_path / "noise_figures.txt"
+    figures.write_text("input_uv = 57.6\ninput_1khz_uv = 58.4\n")
+    assert tester.main(["--figures", str(figures)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                 if not line.startswith("*"))
+    assert float(lines["tester_noise_uv"]) == pytest.approx(58.4)
+    assert float(lines["tester_error_mv"]) < float(lines["tester_single_error_mv"])
+
+
+@pytest.mark.parametrize("text", ["", "input_uv = 57.6\n", "input_1khz_uv = 1\ninput_1khz_uv = 2\n"])
+def test_figures_need_exactly_one_noise_line(tmp_path, text):
+    figures = tmp_path / "noise_figures.txt"
+    figures.write_text(text)
+    with pytest.raises(SystemExit):
+        tester.main(["--figures", str(figures)])

@@ -1,0 +1,137 @@
+.. ============================================================================
+.. design_review.rst   faults found in the plan and how each is covered
+.. ============================================================================
+
+==========================
+dowchop design review rows
+==========================
+
+1. Faults of the plan
+=====================
+
+Two reviews of the plan found the faults below before any simulation. The
+first (R1 to R10) hunted ordinary operation, limits and mode changes, and
+budgets. The second (S1, S2) came later. Each row gives the failing case, its
+severity, the fix taken and the test or run that covers it. Figures name the
+run that made them; all are on the schematic, since no block is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - CHOP leaves on the edge that ends a track window, so the preamplifier
+       slews into the closing sample, and overlapping chopper drives short
+       the input.
+     - costs margin
+     - The phase generator changes CHOP only after both track switches are
+       sensed off, and the straight and crossed gates are break-before-make.
+     - ``make corners``, phase bench: track-to-chop gap 0.43 ns and chopper
+       gap 0.35 ns (transmission-gate overlap gap 0.31 ns) at ff_hot, the
+       fastest corner. The decode bench runs with these phases.
+   * - R2
+     - The capture in slot 0 holds the previous symbol's last decision, so a
+       vote over slots 0 to 3 ties at every symbol change.
+     - blocks decode
+     - The vote of symbol n takes captures in slots 1 to 3 of symbol n and
+       slot 0 of symbol n+1. RST_N is released synchronously.
+     - ``make logic``: 0 failures in 10427 checks. The alignment sweep
+       lists +3 to +7 clocks as failing (section 2).
+   * - R3
+     - The sequencer draws more than the 15 uA planned.
+     - costs margin
+     - Sequencer budgeted at 25 uA from the synthesized flop count.
+     - Supply bench with 20 synthesized kit flops (41 cells): 59.8 uA
+       analog, 10.8 uA digital, 70.7 uA in all at tt.
+   * - R4
+     - Bisection of every offset sample does not fit the CPU budget.
+     - blocks the run time
+     - Offset rows from fixed inputs at +/-1 and +/-0.3 mV. Bisection only
+       in the test-mode bench, all steps in one ngspice session.
+     - Offset bench, 40 samples at ss_cold and at ss_hot. Run times are in
+       the README.
+   * - R5
+     - Memory of a strong symbol in the held samples flips the weak symbol
+       after it.
+     - product failure
+     - Each pair is shorted differentially for an equal time at the start
+       of its track window. The tester discards two decisions after a change.
+     - ``make typ``: +50 mV then -2 mV at every alignment of 0 to 7 clocks.
+   * - R6
+     - The gain budget was set at ss_cold, but ss_hot gives the lowest
+       gm/ID among the offset corners.
+     - costs margin
+     - Pair widened for a gain of 12 or more at ss_hot.
+     - ``make corners``: gain 14.94 at ss_cold, 12.03 at ss_hot, 12.69 at
+       tt, 10.42 at ff_hot.
+   * - R7
+     - The StrongARM offset was credited to its input pair alone.
+     - can block the offset row
+     - nfet_01v8 input pair 16/0.5 um, NMOS cross pair 4/0.5 um, PMOS cross
+       pair 8/0.5 um.
+     - Offset bench, 40 samples at ss_cold and ss_hot. The StrongARM alone
+       over 40 samples (``make mc``) is not built yet and is listed in
+       signoff/pending.
+   * - R8
+     - At 0.9 V input common mode and ss_cold the chopper and sampling
+       switches are nearly off.
+     - costs margin
+     - Input common mode 1.1 V, lvt chopper gates, switches sized for
+       5 kOhm at ss_cold.
+     - ``make corners``, preamp bench at ss_cold: chopper 2.60 kOhm, track
+       switch 5.16 kOhm, over the 5 kOhm budget by 3%. The noise bench
+       includes the 1 kOhm source and the chopper. The crossings at 1.0 V
+       and 1.2 V common mode are not run yet and are listed.
+   * - R9
+     - The cascode tail has almost no room at ss_cold with a low input
+       common mode.
+     - costs margin
+     - Input range 1.0 V to 1.2 V; tail devices sized for 2 Vdsat of
+       0.15 V or less.
+     - ``make corners`` at 1.1 V and ss_cold: mirror Vdsat 0.16 V and
+       cascode Vdsat 0.05 V, over the 0.15 V budget, with 0.33 V of margin
+       left on the tail. The run at 1.0 V common mode is not done yet and is
+       listed.
+   * - R10
+     - The sampling time constant ignored the switch resistance and cap
+       high.
+     - minor
+     - Budget (RL + Rswitch)(C + Cnode) of 5 ns or less at ss_hot.
+     - ``make corners``: time constant 1.45 ns and 0.920 of the final
+       value reached in the track window at ss_hot.
+   * - S1
+     - Only the drawn leaves would be checked. A strobe wire coupling 1 fF
+       more to one C_B plate than to the other gives 1.35 mV of input
+       offset, and a short or swapped pair between leaves would pass every
+       leaf check.
+     - product failure
+     - The whole core cell gets its own configuration of kind analog, with
+       DRC and LVS against spice/dowchop_core.spice, and the delay, offset
+       and decode benches run on the extraction of the whole core with the
+       wires between leaves.
+     - Not built yet. The rule is part of the layout row in
+       signoff/pending.
+   * - S2
+     - A bisection on a tester takes one decision a step, so decision noise
+       can move the search off by more than 0.2 mV.
+     - product failure
+     - The tester procedure takes the majority of at least 101 decisions at
+       each step (README, section 5).
+     - The noise bench feeds its estimate to the tester model
+       (dowchop/tester.py), and the project's row tester_readout holds the
+       worst readout error of 2000 trials under 0.3 mV at every corner:
+       0.034 mV at ss_hot with 101 decisions, against 0.153 mV with one.
+
+2. Decode alignment
+===================
+
+The sequencer's testbench moves the input pattern late by 0 to 7 clocks
+against the slot counter. With a vote window of four decisions and no timing
+recovery, alignments of 0 to 2 clocks decode without error and 3 to 7 clocks
+do not. The receiver must start its symbols on the third rising CLK edge
+after RST_N rises, within two clocks late, as the README states.
