@@ -24,6 +24,8 @@ XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 
 
 .control
 save v(sym) v(sym_valid) v(dec) v(clk) v(vddd) v(inp) v(inn)
-tran 20p 1.92u 0 100p
+
+* ends after the vote of symbol 5 (1.67 us) and before the next (1.88 us)
+tran 20p 1.75u 0 100p
 write strong_weak.raw v(sym) v(sym_valid) v(dec) v(clk) v(vddd)
 .endc

@@ -62,6 +62,9 @@ run that made them; all are on the schematic, since no block is drawn yet.
      - Each pair is shorted differentially for an equal time at the start
        of its track window. The tester discards two decisions after a change.
      - ``make typ``: +50 mV then -2 mV at every alignment of 0 to 7 clocks.
+       No error at 0, 1 and 2 clocks late, which includes the case of one
+       decision late. At 3 to 7 clocks 2 or 3 of 6 symbols fail, as any
+       pattern does outside the vote window (section 2).
    * - R6
      - The gain budget was set at ss_cold, but ss_hot gives the lowest
        gm/ID among the offset corners.

@@ -90,3 +90,11 @@ its Miller capacitance, by the state it held, so the latch favoured its
 previous decision. Isolation inverters now sit between the StrongARM and a
 NOR SR latch. The same sample then decided at 3.0 to 3.3 mV whatever the
 previous decision, and its readout error fell to 0.05 mV.
+
+9. Strong-weak bench counted a vote past its pattern
+====================================================
+
+The first `make typ` run reported one error at every alignment. The decoded
+symbols matched the pattern, but the transient ran on to the vote after the
+last symbol, which the strict comparison counts as a stray vote. The run now
+ends between the last vote of the pattern and the next one.

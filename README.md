@@ -75,8 +75,8 @@ doc/failures.rst, entry 8.
 |---|---|---|---|---|
 | decode_typ, decode | 0 errors | 0 errors in 12 symbols | tt, ss_cold, ss_hot, ff_hot | `decode --corner C`, one run a corner |
 | delay | 3 ns | 0.91 ns | ss_cold | `delay --corner ss_cold` |
-| offset | 38 of 40 within 1 mV | OFFSET_HOT at ss_hot, OFFSET_COLD at ss_cold | ss_cold, ss_hot | `offset --corner C`, 40 samples |
-| offset_stretch (printed, gates nothing) | 38 of 40 within 0.3 mV | STRETCH_HOT at ss_hot, STRETCH_COLD at ss_cold | ss_cold, ss_hot | same runs |
+| offset | 38 of 40 within 1 mV | 40 of 40 at ss_hot and at ss_cold | ss_cold, ss_hot | `offset --corner C`, 40 samples |
+| offset_stretch (printed, gates nothing) | 38 of 40 within 0.3 mV | 37 of 40 at ss_hot (missed), 39 of 40 at ss_cold | ss_cold, ss_hot | same runs |
 | noise | 300 uV rms | 70 uV rms (ff_hot, the worst) | all four | `make corners` |
 | supply | 100 uA | 70.7 uA (59.8 analog, 10.8 sequencer) | tt | `supply --corner tt` |
 | testmode | 0.3 mV | 0.069 mV worst of 10 samples | tt | `testmode --corner tt`, 10 samples |
@@ -100,6 +100,11 @@ Two budgets of the plan are missed by small amounts at ss_cold: the track
 switch is 5.16 kOhm against 5 kOhm, and the preamplifier output common mode is
 0.93 V against 0.95 V (0.89 V at ss_hot). Both are covered by the rows they
 serve, which are met.
+
+A -2 mV symbol after a +50 mV one decodes without error when the pattern is
+0, 1 or 2 clocks late (`make typ`), so the pair resets remove the memory of a
+strong symbol. At 3 to 7 clocks late any pattern fails, because the vote
+window no longer holds three decisions of one symbol.
 
 ## 5. Test mode
 
