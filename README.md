@@ -165,4 +165,5 @@ Each ngspice run uses one thread, and `signoff` runs mismatch samples and
 corners in parallel. A transient of the core with the sequencer costs about
 34 s of CPU for each simulated microsecond. The longest single runs are a
 test-mode sample (6 us, about 3.5 minutes) and a decode run (3.2 us, about
-2 minutes).
+2 minutes). A whole `signoff run` on 8 cores took 14 minutes of wall time and
+95 minutes of CPU, and gave the figures of section 4.
