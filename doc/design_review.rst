@@ -52,7 +52,7 @@ run that made them; all are on the schematic, since no block is drawn yet.
      - Bisection of every offset sample does not fit the CPU budget.
      - blocks the run time
      - Offset rows from fixed inputs at +/-1 and +/-0.3 mV. Bisection only
-       in the test-mode bench, all steps in one ngspice session.
+       in the test-mode bench, all steps in one ngspice run.
      - Offset bench, 40 samples at ss_cold and at ss_hot. Run times are in
        the README.
    * - R5
