@@ -39,14 +39,16 @@ def offset_figures(levels, decided):
     return {magnitude: int(all(marks)) for magnitude, marks in right.items()}
 
 
+def strobe_time(time, strobe, high, slot):
+    """Rising strobe that decides a slot, in the low half after the slot's second clock."""
+    window_start = stimulus.edge_time(stimulus.FIRST_SLOT_EDGE + 2 * slot + 2)
+    return crossing_time(time, strobe, high / 2, "rising", window_start)
+
+
 def held_differences(time, strobe, held, high, slots):
     """Latch input V(BP) - V(BN) just before each slot's strobe."""
-    values = []
-    for slot in range(slots):
-        window_start = stimulus.edge_time(stimulus.FIRST_SLOT_EDGE + 2 * slot + 2)
-        strobe_time = crossing_time(time, strobe, high / 2, "rising", window_start)
-        values.append(float(np.interp(strobe_time - 0.2e-9, time, held)))
-    return values
+    return [float(np.interp(strobe_time(time, strobe, high, slot) - 0.2e-9, time, held))
+            for slot in range(slots)]
 
 
 def prelatch_offset(levels, held):
@@ -77,13 +79,12 @@ def strobe_delays(time, strobe, dec, high, levels):
         now, before = int(per_slot[slot] > 0), int(per_slot[slot - 1] > 0)
         if now == before:
             continue
-        window_start = stimulus.edge_time(stimulus.FIRST_SLOT_EDGE + 2 * slot + 2)
-        strobe_time = crossing_time(time, strobe, high / 2, "rising", window_start)
+        strobe_at = strobe_time(time, strobe, high, slot)
         direction = "rising" if now else "falling"
-        out_time = crossing_time(time, dec, high / 2, direction, strobe_time)
+        out_time = crossing_time(time, dec, high / 2, direction, strobe_at)
         if out_time > stimulus.decision_read(slot):
             raise MeasureError(f"DEC of slot {slot} settles after its read time")
-        delays["rise" if now else "fall"].append(out_time - strobe_time)
+        delays["rise" if now else "fall"].append(out_time - strobe_at)
     if not delays["rise"] or not delays["fall"]:
         raise MeasureError("the run holds no decision of one polarity")
     return delays

@@ -329,16 +329,17 @@ def bisection_steps(text):
 
         # Phase as a number or a name
         state = values["phase"].lower()
-        if _number(state) in (0.0, 1.0):
-            state = str(int(_number(state)))
+        state_number = _number(state)
+        if state_number in (0.0, 1.0):
+            state = str(int(state_number))
         if state not in STATES:
             raise MeasureError(f"line {number}: phase '{values['phase']}' is not 0, 1 or chop")
         level = _number(values["input_mv"])
         if level is None:
             raise MeasureError(f"line {number}: input_mv '{values['input_mv']}' is not a number")
         level = _finite(level, f"line {number}")
-        decision = _decision(values["dec"] if _number(values["dec"]) is None else _number(values["dec"]),
-                             f"line {number}")
+        dec_number = _number(values["dec"])
+        decision = _decision(values["dec"] if dec_number is None else dec_number, f"line {number}")
         steps.setdefault(state, []).append((level, decision))
     return steps
 
