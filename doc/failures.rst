@@ -7,7 +7,8 @@ dowchop design faults
 =====================
 
 Each design failure met while building the slicer is kept here with its cause
-and its fix, in the order in which it was found.
+and its fix, in the order in which it was found. Every run named here
+simulated the schematic.
 
 1. Transmission gates wired with gate and source swapped
 ========================================================
@@ -52,12 +53,11 @@ error.
 5. Share switch still on when a pair reset began
 ================================================
 
-In the first phase generator the pair resets and the strobe started on the
-clock edge itself, while the share switch that closes on the same edge was
-still turning off. A reset then shorted the shared pair for a few tens of
-picoseconds, and the strobe could start on a moving input. The share drive
-is now sensed through a slow inverter (SHL), and the resets of both pairs and
-the strobe wait for it. The phase bench prints the share-to-reset and
+In the first phase generator the pair resets started on the clock edge
+itself, while the share switch that opens on the same edge was still turning
+off, so a reset could short the shared pair. The strobe waited for the share
+only through a minimum inverter. The share drive is now sensed through a slow
+inverter (SHL), and the resets of both pairs and the strobe wait for it. The phase bench prints the share-to-reset and
 share-to-strobe gaps at every corner.
 
 6. Chopper break-before-make gap too short at ff_hot
@@ -81,9 +81,9 @@ and the track and reset switches to 2.5 um NMOS and 4 um PMOS.
 8. Test-mode readout off by up to 0.35 mV from latch hysteresis
 ===============================================================
 
-The first ten-sample test-mode run at tt read one sample 0.35 mV off the
-chopped threshold, and every bisection ended with all its decisions equal
-after the first change. The held latch input of that sample showed that the
+The first ten-sample test-mode run at tt (``signoff sim`` of the testmode
+bench) read one sample 0.35 mV off the chopped threshold, and every bisection
+ended with all its decisions equal after the first change. The held latch input of that sample showed that the
 latch decided 1 only above about 7 mV after a 0 and already below 2 mV after
 a 1. The NAND SR latch loaded the two StrongARM outputs unequally through
 its Miller capacitance, by the state it held, so the latch favoured its
@@ -94,7 +94,7 @@ previous decision, and its readout error fell to 0.05 mV.
 9. Strong-weak bench counted a vote past its pattern
 ====================================================
 
-The first `make typ` run reported one error at every alignment. The decoded
+The first ``make typ`` run reported one error at every alignment. The decoded
 symbols matched the pattern, but the transient ran on to the vote after the
 last symbol, which the strict comparison counts as a stray vote. The run now
 ends between the last vote of the pattern and the next one.
