@@ -6,6 +6,7 @@
 PYTHON  ?= python3
 BUILD   ?= build
 CONFIG  := signoff/dowchop.toml
+CORE    := signoff/dowchop_core.toml
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 SEED    ?= 7
 JOBS    ?= $(shell nproc)
@@ -15,12 +16,27 @@ export PDK_ROOT ?= /opt/pdk
 include mk/python.mk
 include mk/logic.mk
 
-.PHONY: all build typ corners mc layout testmode model logic datasheet \
+.PHONY: all build gds typ corners mc layout testmode model logic datasheet \
         signoff pending check stimulus
 
 all: build
 
-build: cosim synth
+build: cosim synth gds
+
+# -----------------------------------------------------------------------------
+# Drawn core
+# -----------------------------------------------------------------------------
+
+gds:
+	BUILD=$(BUILD) $(PYTHON) layout/dowchop_core.py
+
+# The extracted netlist of the core is the one that the benches simulate.
+layout: build
+	signoff run $(CORE)
+	signoff extract $(CORE) dowchop_core
+	$(PYTHON) -m dowchop.pairs $(BUILD)/extracted/dowchop_core.spice
+	$(PYTHON) -m dowchop.layout_plot $(BUILD)/layout/dowchop_core.gds doc/plots/layout.png
+	signoff run $(CONFIG) --only spec
 
 # -----------------------------------------------------------------------------
 # Stimulus files, generated and committed
@@ -43,20 +59,38 @@ typ: build
 # -----------------------------------------------------------------------------
 
 # The gain row is locked to ss_cold; --corner judges it at every corner, so
-# its miss at ff_hot is expected here and the target goes on.
+# its miss at ff is expected here and the target goes on.
+BLOCKS    := preamp phasegen noise latch_memory
+CROSSINGS := benches/crossings.toml
+
 corners: build
-	-signoff sim $(CONFIG) preamp phasegen noise --corner $(CORNERS) -j $(JOBS) \
-	    --out $(BUILD)/corners
-	cat $(BUILD)/corners/spec/table.md
+	-signoff sim $(CONFIG) $(BLOCKS) --corner tt,ss_cold,ff_hot \
+	    --at vdd=1.62,1.98 --at temp=-40,85 -j $(JOBS) --out $(BUILD)/corners/range
+	-signoff sim $(CROSSINGS) $(BLOCKS) decode --corner ss_cold_low_rc,ff_hot_low_vdd \
+	    -j $(JOBS) --out $(BUILD)/corners/crossings
+	-signoff sim $(CONFIG) preamp noise decode --corner ss_cold,ff_hot --at vcm=1.0,1.2 \
+	    -j $(JOBS) --out $(BUILD)/corners/common_mode
+	cat $(BUILD)/corners/range/spec/table.md $(BUILD)/corners/crossings/spec/table.md \
+	    $(BUILD)/corners/common_mode/spec/table.md
+
+# The test-mode bench gives each sample's residual by chopped bisection and
+# the raw offset of each phase; the latch-memory bench gives the StrongARM's
+# own offset.
+mc: build
+	signoff sim $(CONFIG) testmode --corner ss_cold,ss_hot --samples 40 -j $(JOBS) \
+	    --out $(BUILD)/mc/testmode
+	signoff sim $(CONFIG) latch_memory --corner ss_hot --samples 40 -j $(JOBS) \
+	    --out $(BUILD)/mc/strongarm
+	$(PYTHON) -m dowchop.distribution $(BUILD)/mc/testmode/spec/testmode
 
 testmode: build
-	signoff sim $(CONFIG) testmode --corner tt --samples 1 --seed $(SEED) \
+	signoff sim $(CONFIG) testmode --corner tt --samples 2 --seed $(SEED) -j 2 \
 	    --out $(BUILD)/testmode
 
 logic: logic-tb logic-reset
 
 # The parts below are not built yet; signoff/pending lists each of them.
-mc layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 # -----------------------------------------------------------------------------
@@ -68,6 +102,7 @@ pending:
 	@cat signoff/pending
 
 signoff: build
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 check: python-deps build tables test logic pending signoff

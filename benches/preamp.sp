@@ -3,9 +3,10 @@
 * ============================================================================
 
 .param vcm=1.1 vstep=2m
-.include ../spice/dowchop_inchop.spice
-.include ../spice/dowchop_preamp.spice
-.include ../spice/dowchop_outchop.spice
+.include $ROOT/spice/dowchop_core.spice
+.include $ROOT/spice/dowchop_inchop.spice
+.include $ROOT/spice/dowchop_preamp.spice
+.include $ROOT/spice/dowchop_outchop.spice
 
 * supplies and reference
 VDD   VDD   0 {vdd}
@@ -29,12 +30,11 @@ RGLO  GLOS  GLO 1k
 * ----------------------------------------------------------------------------
 * signal path
 * ----------------------------------------------------------------------------
-* input chopper straight, pair A tracks straight, pair B, resets and share off
+* input chopper straight, pair A tracks straight, pair B, resets and share
+* off, StrongARM in reset
 
-XCHOP INP INN PINP PINN GHI GLO GLO GHI VDD 0 dowchop_inchop
-XPRE  PINP PINN POUTP POUTN IREF VDD 0 dowchop_preamp
-XOUT  POUTP POUTN BP BN GTR GTRB GLO GHI GLO GHI GLO GHI GRS GRSB GLO GHI GLO GHI
-+     VDD 0 dowchop_outchop
+XDUT  INP INN IREF GHI GLO GLO GHI GTR GTRB GLO GHI GLO GHI GLO GHI GRS GRSB GLO GHI
++     GLO GHI GLO DEC VDD 0 dowchop_core
 
 * pair A track and reset drive: tracking at the operating point, then the
 * transient opens the track, resets the pair and tracks again from 2 ns
@@ -47,13 +47,12 @@ RGTRB GTRBS GTRB 1k
 RGRS  GRSS  GRS  1k
 RGRSB GRSBS GRSB 1k
 
-* wire estimates of the core
-CWPI1 PINP  0 5f
-CWPI2 PINN  0 5f
-CWPO1 POUTP 0 10f
-CWPO2 POUTN 0 10f
-CWB1  BP    0 4f
-CWB2  BN    0 4f
+* Tail headroom on a schematic copy of the preamplifier, with its own
+* reference, because the extracted core renumbers the devices whose Vdsat
+* it reads
+VREFT VREFTS 0 {vdd}
+IREFT VREFTS IREFT 10u
+XTAIL CM CM TAILP TAILN IREFT VDD 0 dowchop_preamp
 
 * ----------------------------------------------------------------------------
 * switch resistance
@@ -68,7 +67,7 @@ VCHP  CHP   0 {vcm-1m}
 VCHN  CHN   0 {vcm-1m}
 
 * sampling switch at the output common mode
-BCMO  CMO   0 V=0.5*(V(POUTP)+V(POUTN))
+BCMO  CMO   0 V=0.5*(V(xdut.poutp)+V(xdut.poutn))
 BTRP  TRPS  0 V=V(CMO)-1m
 BTRN  TRNS  0 V=V(CMO)-1m
 VTRP  TRP   TRPS 0
@@ -78,37 +77,38 @@ XRTR  CMO CMO TRP TRN GLO GHI GLO GHI GHI GLO GLO GHI GLO GHI GLO GHI GLO GHI
 
 .control
 set num_threads=1
-save v(poutp) v(poutn) v(xout.ap) v(xout.an) v(xpre.tail) v(xpre.tailx)
+save v(xdut.poutp) v(xdut.poutn) v(xdut.xout.ap) v(xdut.xout.an) v(xtail.tail) v(xtail.tailx)
 +    i(vchp) i(vtrp) v(cmo)
 
 * operating point
 op
-let out_cm_v = 0.5*(v(xout.ap)+v(xout.an))
+let out_cm_v = 0.5*(v(xdut.xout.ap)+v(xdut.xout.an))
 let ron_chop_kohm = 1e-3/i(vchp)/1e3
 let ron_track_kohm = 1e-3/i(vtrp)/1e3
 
 * Tail headroom. The self-cascode holds the mirror devices at the drain
 * voltage of the reference branch, below their vdsat, so the tail node's
 * room is that of the cascode devices alone.
-let tail_v = v(xpre.tail)
-let tailx_v = v(xpre.tailx)
-let vdsat_mirror_v = @m.xpre.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
-let vdsat_cascode_v = @m.xpre.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_v = v(xtail.tail)
+let tailx_v = v(xtail.tailx)
+let vdsat_mirror_v = @m.xtail.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+let vdsat_cascode_v = @m.xtail.xmc1.msky130_fd_pr__nfet_01v8[vdsat]
 let vds_tail_margin_v = tail_v - tailx_v - vdsat_cascode_v
 print out_cm_v ron_chop_kohm ron_track_kohm
 print tail_v tailx_v vdsat_mirror_v vdsat_cascode_v vds_tail_margin_v
 
-* gain about zero
+* gain and input-referred offset about zero
 dc VDIFF -1m 1m 1m
-let vout = v(xout.ap) - v(xout.an)
+let vout = v(xdut.xout.ap) - v(xdut.xout.an)
 let gain = (vout[2] - vout[0])/2e-3
-print gain
+let raw_offset_mv = -vout[1]/gain*1e3
+print gain raw_offset_mv
 
 * Track settling from a reset pair with the input already applied, as in
 * operation. The window is 12 ns, the shortest track window over the corners,
 * counted from the track edge at 2 ns.
 tran 10p 100n 0 10p
-let plate = v(xout.ap) - v(xout.an)
+let plate = v(xdut.xout.ap) - v(xdut.xout.an)
 meas tran plate_start find plate at=1.95n
 meas tran plate_final find plate at=100n
 meas tran plate_window find plate at=14n

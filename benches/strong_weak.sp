@@ -3,7 +3,7 @@
 * ============================================================================
 
 .param vcm=1.1 shift=0
-.include $ROOT/spice/dowchop_core.spice
+.include $ROOT/spice/dowchop_slicer.spice
 .include $ROOT/benches/dowchop_seq_cosim.spice
 .include $ROOT/benches/slicer_fixture.spice
 .include $ROOT/benches/strong_weak_stimulus.spice
@@ -18,7 +18,7 @@ VPHS  PHASES 0 0
 RPHS  PHASES PHASE 1k
 
 * slicer
-XDUT INP INN IREF CLK REQA REQB REQS CHOPR POLA POLB DEC VDD 0 dowchop_core
+XDUT INP INN IREF CLK REQA REQB REQS CHOPR POLA POLB DEC VDD 0 dowchop_slicer
 XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 0
 +    dowchop_seq_cosim
 
@@ -26,6 +26,6 @@ XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 
 save v(sym) v(sym_valid) v(dec) v(clk) v(vddd) v(inp) v(inn)
 
 * ends after the vote of symbol 5 (1.67 us) and before the next (1.88 us)
-tran 20p 1.75u 0 100p
+tran 20p 1.75u 0 400p
 write strong_weak.raw v(sym) v(sym_valid) v(dec) v(clk) v(vddd)
 .endc

@@ -4,7 +4,7 @@
 
 .param vcm=1.1
 .csparam vddc={vdd}
-.include $ROOT/spice/dowchop_core.spice
+.include $ROOT/spice/dowchop_slicer.spice
 .include $ROOT/benches/dowchop_seq_cosim.spice
 .include $ROOT/benches/slicer_fixture.spice
 
@@ -20,7 +20,7 @@ VPHS  PHASES 0 DC 0
 RPHS  PHASES PHASE 1k
 
 * slicer
-XDUT INP INN IREF CLK REQA REQB REQS CHOPR POLA POLB DEC VDD 0 dowchop_core
+XDUT INP INN IREF CLK REQA REQB REQS CHOPR POLA POLB DEC VDD 0 dowchop_slicer
 XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 0
 +    dowchop_seq_cosim
 
@@ -28,10 +28,13 @@ XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 
 * bisection
 * ----------------------------------------------------------------------------
 * Each step reads one decision, changes the input at once and skips the next
-* two decisions: the first holds a sample taken across the change. A change
-* of TEST or PHASE passes the sequencer's two synchronising flops, so it
-* skips two decisions more. Nine steps span +/-8 mV in each frozen phase and
-* seven span +/-3.2 mV with chopping, for 0.05 mV or finer.
+* decision, whose pair A sampled the old input. A change of TEST or PHASE
+* passes the sequencer's two synchronising flops and the registered phase
+* requests, so the first decision after it that samples only the new state
+* is three slots later. Both frozen phases bisect +/-4 mV in eight steps
+* (four sigma of the raw offset at tt) and the chopped mode +/-0.8 mV in
+* five, each to 0.05 mV or finer. A threshold outside its window leaves one
+* bracket edge unmoved, and the readout refuses it.
 
 .control
 save v(dec)
@@ -40,16 +43,16 @@ set phasename = 0
 
 let period = 31.25n
 let first  = 5.05n
-let slot   = 4
+let slot   = 2
 let step   = 0
-let low    = -8m
-let high   = 8m
+let low    = -4m
+let high   = 4m
 let input  = 0
 let stop_at = first + (2 * slot + 6) * period - 1n
 stop when time > $&stop_at
-tran 20p 6u 0 100p
+tran 20p 3u 0 400p
 
-while step lt 25
+while step lt 21
   delete all
   let last = length(v(dec)) - 1
   let decided = v(dec)[last] gt vddc / 2
@@ -61,30 +64,30 @@ while step lt 25
     let low = input
   end
   let step = step + 1
-  let skip = 3
+  let skip = 2
 
   * next mode: TEST high with PHASE high, then chopping
-  if step eq 9
+  if step eq 8
     set phasename = 1
-    let low = -8m
-    let high = 8m
+    let low = -4m
+    let high = 4m
     alter vphs dc = $&vddc
-    let skip = 5
+    let skip = 3
   end
-  if step eq 18
+  if step eq 16
     set phasename = chop
-    let low = -3.2m
-    let high = 3.2m
+    let low = -0.8m
+    let high = 0.8m
     alter vtest dc = 0
     alter vphs dc = 0
-    let skip = 5
+    let skip = 3
   end
 
   let input = (low + high) / 2
   alter vstep dc = $&input
   let slot = slot + skip
   let stop_at = first + (2 * slot + 6) * period - 1n
-  if step lt 25
+  if step lt 21
     stop when time > $&stop_at
     resume
   end

@@ -9,11 +9,14 @@ dowchop design review rows
 1. Faults of the plan
 =====================
 
-Two reviews of the plan found the faults below before any simulation. The
-first (R1 to R10) hunted ordinary operation, limits and mode changes, and
-budgets. The second (S1, S2) came later. Each row gives the failing case, its
-severity, the fix taken and the test or run that covers it. Figures name the
-run that made them; all are on the schematic, since no block is drawn yet.
+Three reviews of the plan found the faults below before any simulation of
+the parts they concern. The first (R1 to R10) hunted ordinary operation,
+limits and mode changes, and budgets. The second (S1, S2) came later, and the
+third (L1 to L4) read the plan for the drawn core and the NAND SR latch. Rows
+N1 and N2 are repairs of the first cut that the third review asked for. Each
+row gives the failing case, its severity, the fix taken and the test or run
+that covers it. Figures name the run that made them, and say whether they come
+from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -129,6 +132,64 @@ run that made them; all are on the schematic, since no block is drawn yet.
        (dowchop/tester.py), and the project's row tester_readout holds the
        worst readout error of 2000 trials under 0.3 mV at every corner:
        0.034 mV at ss_hot with 101 decisions, against 0.153 mV with one.
+   * - L1
+     - The model's block runs and the transistor residual would come from
+       different mismatch draws, so the model row fails by chance.
+     - blocks the model row
+     - The model bench measures the block parameters on the same core
+       netlist as the residual, in one ngspice run with static drives.
+     - Not built yet: the model and its bench are listed in
+       signoff/pending.
+   * - L2
+     - SETN and RSTN ran between two leaves outside the symmetry rules. 1 fF
+       more on one 65 fF output is about 0.16 mV at the input.
+     - costs margin
+     - The first isolation inverters are drawn beside the StrongARM,
+       mirrored about its axis, and SETN and RSTN are mirrored up to them.
+     - ``make layout`` prints the extracted wiring capacitance of each
+       mirrored pair (README, section 4). SETN/RSTN differ by 0.26 fF, the
+       preamplifier outputs by 0.10 fF, the A and B plates by 0.006 fF
+       and 0.001 fF, and the strobe couples 0.040 and 0.039 fF onto BP and
+       BN. The offset rows run on the extraction.
+   * - L3
+     - A StrongARM ground strap in li1 is about 1.3 kOhm, which no check
+       would see, and the planned fault on one C_B plate moves no row.
+     - product failure
+     - Supply, ground and tail currents run in metal1 or above with via
+       arrays. The layout fault is a missing via on the strobe path.
+     - The fault tests/faults/strobe_via_missing.patch, entered in
+       signoff/dowchop_core.toml, is caught by LVS (port STB lacks the
+       StrongARM's strobe gates).
+   * - L4
+     - The noise bench read the load noise by device name, which the
+       extraction renumbers, so the noise row would fail at every corner.
+     - blocks the noise row
+     - The noise bench instantiates the core with static drives and sums
+       every resistor-body contribution in a post script; probes go by
+       net name.
+     - Noise row on the extracted core at every corner (README, section 4).
+   * - N1
+     - The first cut's SR latch was a NOR latch behind inverters, where the
+       specification names a NAND SR latch.
+     - not as specified
+     - NAND SR latch on the active-low StrongARM outputs, behind
+       non-inverting buffers (dowchop design faults, section 10).
+     - The project's row latch_memory holds the threshold difference just
+       after a 0 and a 1 under 0.05 mV at the input at ss_cold. The planted
+       fault tests/faults/srlatch_no_isolation.patch (buffers left out) moves
+       it to 0.29 mV and is caught.
+   * - N2
+     - A whole sign-off run took 45 minutes on a clean clone, against the
+       30 minutes the plan allows with the extracted core in it.
+     - blocks the run time
+     - One decision at each offset level (0.385 us a run), test-mode
+       windows of +/-4 mV in each frozen phase and +/-0.8 mV chopped from
+       the raw-offset spread of ``make mc`` (2.94 us a run), 3 symbols in the
+       supply bench, and a largest step of 400 ps, which moved the held
+       latch input of the offset runs by less than 0.2 uV and the delay at
+       ss_cold by 0.008 ns against 100 ps.
+     - The README records the wall time of the whole run and the
+       run-minutes of each bench.
 
 2. Decode alignment
 ===================

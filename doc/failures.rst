@@ -87,9 +87,10 @@ ended with all its decisions equal after the first change. The held latch input 
 latch decided 1 only above about 7 mV after a 0 and already below 2 mV after
 a 1. The NAND SR latch loaded the two StrongARM outputs unequally through
 its Miller capacitance, by the state it held, so the latch favoured its
-previous decision. Isolation inverters now sit between the StrongARM and a
-NOR SR latch. The same sample then decided at 3.0 to 3.3 mV whatever the
-previous decision, and its readout error fell to 0.05 mV.
+previous decision. Isolation inverters were then put between the StrongARM and
+a NOR SR latch. The same sample decided at 3.0 to 3.3 mV whatever the previous
+decision, and its readout error fell to 0.05 mV. That latch was not the NAND
+SR latch that the specification names (section 10).
 
 9. Strong-weak bench counted a vote past its pattern
 ====================================================
@@ -98,3 +99,44 @@ The first ``make typ`` run reported one error at every alignment. The decoded
 symbols matched the pattern, but the transient ran on to the vote after the
 last symbol, which the strict comparison counts as a stray vote. The run now
 ends between the last vote of the pattern and the next one.
+
+10. NOR SR latch in place of the specified NAND latch
+=====================================================
+
+The repair of entry 8 had changed the latch type to a NOR latch behind
+inverters, which meets the rows but is not the circuit the specification
+names. The SR latch is now a NAND latch on the StrongARM's active-low outputs,
+behind non-inverting buffers of two inverters a side, so each StrongARM output
+drives one inverter gate whatever the latch holds. The latch-memory bench
+measures the threshold at the latch input just after a 0 and just after a 1.
+At ss_cold the two agree to its 4 uV resolution (``signoff sim`` of
+latch_memory at ss_cold), against 3.47 mV at the latch input, 0.29 mV
+referred to the input, with the buffers left out. The delay at ss_cold is
+0.89 ns (``signoff sim`` of delay at ss_cold), and the worst test-mode readout
+error of the ten samples at tt is 0.069 mV (``signoff sim`` of testmode at tt,
+10 samples).
+
+11. Stretch row missed on the extracted core
+============================================
+
+The offset bench on the extracted core gave 37 of 40 samples within 0.3 mV at
+ss_cold and at ss_hot against the stretch row's 38 (``signoff sim`` of offset
+at both corners, 40 samples), and every sample within 1 mV. The residual is
+the StrongARM's own offset (2.04 mV sigma at ss_hot, ``make mc``) over the
+gain to the latch, plus the chain ahead of the latch (0.055 mV sigma at
+ss_hot). On the extraction the gain to the latch at ss_hot is 10.4 to 11.1,
+against 11.5 on the first cut's schematic, because the drawn wires of the
+preamplifier outputs (57 fF each, 15 fF of it to the tail bus beside them)
+and of the sampling plates (31 and 38 fF) slow the track settling to 0.885 of
+the final value at ss_cold, from 0.925.
+
+One attempt doubled the area of the StrongARM's input pair (32/0.5 um) and
+cross pairs (8/0.5 and 16/0.5 um), with the replica on the A plates to match,
+drawn and clean in DRC and LVS. On the extraction it gave 39 of 40 at ss_cold
+and still 37 of 40 at ss_hot, and the delay at ss_cold rose from 1.61 to
+2.01 ns (``signoff sim`` of offset and delay at both ss corners). The larger
+gates on the plates lowered the gain to the latch at ss_hot to 9.9 to 10.3
+and raised the sigma of the chain ahead of the latch to 0.074 mV, which spent
+the lower latch offset. The change was not kept. The next lever is the
+settling of the drawn preamplifier outputs, whose buses run beside the tail
+bus of the input pair.

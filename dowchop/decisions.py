@@ -100,7 +100,7 @@ def main(argv):
         levels = stimulus.OFFSET_LEVELS
         decided = decisions(time, plot["dec"], high, len(stimulus.decision_levels(levels)))
         figures = offset_figures(levels, decided)
-        held = held_differences(time, plot["xdut.stb"], plot["xdut.bp"] - plot["xdut.bn"],
+        held = held_differences(time, plot["xdut.stb"], plot["xdut.xcore.bp"] - plot["xdut.xcore.bn"],
                                 high, len(decided))
         offset, gain = prelatch_offset(levels, held)
         print(f"* decisions {''.join(map(str, decided))}")

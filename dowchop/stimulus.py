@@ -41,7 +41,7 @@ STRONG_WEAK_PATTERN = ((1, 0.002), (1, 0.05), (-1, 0.002), (-1, 0.002), (1, 0.05
 
 
 # Fixed-input runs hold one level for several decisions, as (volts, decisions).
-OFFSET_LEVELS = ((1e-3, 3), (-1e-3, 3), (0.3e-3, 3), (-0.3e-3, 3))
+OFFSET_LEVELS = ((1e-3, 1), (-1e-3, 1), (0.3e-3, 1), (-0.3e-3, 1))
 DELAY_LEVELS = ((0.01, 1), (-0.01, 1)) * 3
 
 

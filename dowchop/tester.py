@@ -6,8 +6,8 @@
 """Spread of the test-mode offset readout when each decision is noisy.
 
 Run as ``python3 -m dowchop.tester NOISE_UV`` with the input-referred noise
-of one decision, or as ``--figures FILE`` on the figures the noise bench
-writes. ngspice devices are silent in a
+of one decision, or as ``--figures FILE --sources RAW`` on the figures and
+the noise sources that the noise bench writes. ngspice devices are silent in a
 transient, so the bisection bench decides without noise; this model puts
 the noise back to set how many decisions the tester must take at each step.
 """
@@ -17,6 +17,10 @@ from __future__ import annotations
 import sys
 
 import numpy as np
+
+from .measure import MeasureError
+from .noise import resistor_body_noise
+from .rawfile import RawFileError
 
 WINDOW_MV = 8.0
 STEPS = 9
@@ -74,14 +78,32 @@ def table(sigma_mv):
               f"{np.max(np.abs(errors)):18.4f}   {np.mean(np.abs(errors) > 0.3):17.4f}")
 
 
+def load_figure(figures, sources):
+    """Input-referred noise of every resistor body, which the loads must make."""
+    gain = read_noise_uv(figures, "gain")
+    try:
+        load_v, bodies = resistor_body_noise(sources)
+    except (MeasureError, RawFileError) as error:
+        raise SystemExit(str(error)) from None
+    load_uv = load_v / gain / np.sqrt(2) * 1e6
+    print(f"load_uv = {load_uv:.3f}")
+    print(f"resistor_bodies = {bodies}")
+    if not load_uv > 1:
+        raise SystemExit(f"the resistor bodies add {load_uv:.3g} uV, so the loads make no noise")
+
+
 def main(argv):
-    """NOISE_UV prints the table; --figures FILE prints the tester figures of a noise run."""
-    if len(argv) == 2 and argv[0] == "--figures":
+    """NOISE_UV prints the table; --figures FILE [--sources RAW] the figures of a noise run."""
+    if len(argv) in (2, 4) and argv[0] == "--figures":
         noise_uv = read_noise_uv(argv[1])
+        if len(argv) == 4:
+            if argv[2] != "--sources":
+                raise SystemExit("usage: python3 -m dowchop.tester --figures FILE [--sources RAW]")
+            load_figure(argv[1], argv[3])
     elif len(argv) == 1 and not argv[0].startswith("-"):
         noise_uv = float(argv[0])
     else:
-        raise SystemExit("usage: python3 -m dowchop.tester NOISE_UV | --figures FILE")
+        raise SystemExit("usage: python3 -m dowchop.tester NOISE_UV | --figures FILE [--sources RAW]")
     sigma_mv = noise_uv / 1e3
     if not sigma_mv > 0:
         raise SystemExit(f"noise {noise_uv} uV is not positive")

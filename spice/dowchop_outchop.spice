@@ -49,10 +49,16 @@ XPSHN AN SHB BN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.
 * sampling capacitors
 * 5 x 5 um is about 50 fF, as much again as the latch input it shares with:
 * kT/C stays near 20 uV at the input and the pair settles to 92% in 12 ns at ss hot
-XCAP AP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCAN AN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCBP BP VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCBN BN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* each is two 3.5 x 3.5 um units of the common-centroid array, which with
+* their perimeter come within 1% of one 5 x 5 um capacitor
+XCAP1 AP VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCAP2 AP VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCAN1 AN VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCAN2 AN VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCBP1 BP VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCBP2 BP VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCBN1 BN VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+XCBN2 BN VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * latch-load replica on pair A
 * StrongARM input pair in its reset state (drains at VDD, tail off), so

@@ -10,8 +10,8 @@ chopper alternates the sign of the signal at the preamplifier on successive
 clocks. An output chopper samples the preamplifier onto two MIM capacitor
 pairs, C_A with one polarity and C_B with the other, and then shares their
 charge, so the signal adds and the preamplifier offset and its 1/f noise
-cancel. A StrongARM latch on the C_B plates decides, and an SR latch holds the
-decision on DEC. A SystemVerilog sequencer makes four decisions a symbol and
+cancel. A StrongARM latch on the C_B plates decides, and a NAND SR latch holds
+the decision on DEC. A SystemVerilog sequencer makes four decisions a symbol and
 outputs their majority on SYM.
 
 The design is a first cut on the schematic. Every binding row of the
@@ -20,8 +20,9 @@ are not built yet (section 6).
 
 ## 1. Blocks
 
-The IP consists of six analog leaf blocks, their parent netlist and the
-sequencer, as listed in the next table.
+The IP consists of six analog leaf blocks, two parent netlists and the
+sequencer, as listed in the next table. The core is the drawn cell, and the
+slicer adds the phase generator and the estimated loads of the phase wires.
 
 | Block | File | Contents |
 |---|---|---|
@@ -29,9 +30,10 @@ sequencer, as listed in the next table.
 | preamplifier | spice/dowchop_preamp.spice | nfet_01v8_lvt pair (ABBA), res_high_po loads, self-cascode tail mirror 1:4 from IREF |
 | output chopper | spice/dowchop_outchop.spice | polarity-selecting track switches, pair resets, share switches, four 5 x 5 um MIM capacitors, latch-load replica on C_A |
 | StrongARM latch | spice/dowchop_strongarm.spice | nfet_01v8 input pair 16/0.5 um on the C_B plates |
-| SR latch | spice/dowchop_srlatch.spice | isolation inverters, NOR SR latch, DEC buffer |
+| SR latch | spice/dowchop_srlatch.spice | non-inverting isolation buffers, NAND SR latch on the active-low StrongARM outputs, DEC buffer |
 | phase generator | spice/dowchop_phasegen.spice | break-before-make gating of requests and CHOP, reset pulses, switch and strobe drivers |
-| core | spice/dowchop_core.spice | the six leaves with estimated wire loads |
+| core | spice/dowchop_core.spice, layout/dowchop_core.py | input chopper, preamplifier, output chopper, StrongARM and SR latch with the wires between them |
+| slicer | spice/dowchop_slicer.spice | core, phase generator and estimated phase wire loads |
 | sequencer | rtl/dowchop_seq.sv | phase requests, capture of DEC, vote, test mode |
 
 ## 2. Pins
@@ -156,7 +158,7 @@ The other targets are listed in the next table.
 | `make tables` | gm/ID, switch and gate-delay tables of the kit devices at the locked corners, under build/tables |
 | `make typ` | decode at tt, and a +50 mV symbol before a -2 mV one at each alignment of 0 to 7 clocks |
 | `make corners` | preamplifier, phase generator and noise benches at every corner |
-| `make testmode SEED=7` | the test-mode bisection of one mismatch sample |
+| `make testmode SEED=7` | the test-mode bisection of two mismatch samples of the draw SEED (seeds 70001 and 70002 for SEED=7) |
 | `make logic` | the sequencer testbench (vote window, tie, test mode, alignments) and the reset test |
 | `make stimulus` | regenerates the committed stimulus files in benches/ |
 | `make mc`, `make layout`, `make model`, `make datasheet` | not built yet; each exits 1 and is listed in signoff/pending |
