@@ -140,3 +140,11 @@ and raised the sigma of the chain ahead of the latch to 0.074 mV, which spent
 the lower latch offset. The change was not kept. The next lever is the
 settling of the drawn preamplifier outputs, whose buses run beside the tail
 bus of the input pair.
+
+12. make testmode refused one sample
+====================================
+
+``make testmode SEED=7`` stopped before any simulation, because ``signoff
+sim`` takes no mismatch sample count of 1 (it takes 0, or 2 or more). The
+target now runs two samples of the draw SEED (seeds 70001 and 70002 for
+SEED=7), which gave readout errors of 0.050 and 0.066 mV at tt.

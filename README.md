@@ -14,9 +14,10 @@ cancel. A StrongARM latch on the C_B plates decides, and a NAND SR latch holds
 the decision on DEC. A SystemVerilog sequencer makes four decisions a symbol and
 outputs their majority on SYM.
 
-The design is a first cut on the schematic. Every binding row of the
-specification is met at its corners on transistors, except those whose parts
-are not built yet (section 6).
+The core is drawn by a gdstk script and passes DRC and LVS, and every row
+that simulates it runs on its extraction. Every binding row of the
+specification is met at its corners, except those whose parts are not built
+yet (section 8).
 
 ## 1. Blocks
 
@@ -68,47 +69,149 @@ previous SYM.
 
 ## 4. Results
 
-The next table gives each binding row of the specification with its figure on
-the schematic. Each figure comes from the `signoff sim` run named beside it,
-on the configuration signoff/dowchop.toml, with the isolated SR latch of
-doc/failures.rst, entry 8.
+The next table gives each binding row of the specification and each row of
+the project's own with its figure from the whole `signoff run` of
+signoff/dowchop.toml that CI made on a clean clone (section 8). The slicer
+benches simulate the extracted core with the schematic phase generator and
+the sequencer, so the tool labels their rows "on the schematic" for the phase
+generator. The gain and noise rows simulate the extracted core alone, and the
+latch-memory row the schematic StrongARM and SR latch.
 
-| Row | Limit | Figure | Corners | Run |
+| Row | Limit | Figure | Corners | Netlist |
 |---|---|---|---|---|
-| decode_typ, decode | 0 errors | 0 errors in 12 symbols | tt, ss_cold, ss_hot, ff_hot | `decode --corner C`, one run a corner |
-| delay | 3 ns | 0.91 ns | ss_cold | `delay --corner ss_cold` |
-| offset | 38 of 40 within 1 mV | 40 of 40 at ss_hot and at ss_cold | ss_cold, ss_hot | `offset --corner C`, 40 samples |
-| offset_stretch (printed, gates nothing) | 38 of 40 within 0.3 mV | 37 of 40 at ss_hot (missed), 39 of 40 at ss_cold | ss_cold, ss_hot | same runs |
-| noise | 300 uV rms | 70 uV rms (ff_hot, the worst) | all four | `make corners` |
-| supply | 100 uA | 70.7 uA (59.8 analog, 10.8 sequencer) | tt | `supply --corner tt` |
-| testmode | 0.3 mV | 0.069 mV worst of 10 samples | tt | `testmode --corner tt`, 10 samples |
-| gain | 12 | 14.94 | ss_cold | `make corners` |
-| logic_reset | 0 unknown outputs | 0 | tt | `reset` |
+| decode_typ, decode | 0 errors | 0 errors in 12 symbols at each corner | tt, ss_cold, ss_hot, ff_hot | extracted core, schematic phase generator, sequencer in d_cosim |
+| delay | at most 3 ns | 1.62 ns | ss_cold | as decode |
+| offset | 38 of 40 within 1 mV | 40 of 40 at ss_cold and at ss_hot | ss_cold, ss_hot | as decode |
+| offset_stretch (printed, gates nothing) | 38 of 40 within 0.3 mV | 37 of 40 at ss_cold and at ss_hot, missed | ss_cold, ss_hot | as decode |
+| noise (a .noise estimate) | at most 300 uV rms | 58.4 uV rms at ff_hot, 38.3 at ss_cold | tt, ss_cold, ss_hot, ff_hot | extracted core |
+| supply | at most 100 uA | 76.6 uA (65.6 analog, 11.0 sequencer) | tt | extracted core, schematic phase generator, sequencer as kit cells |
+| testmode | at most 0.3 mV | 0.097 mV, worst of 10 samples | tt | as decode |
+| gain | at least 12 | 15.10 | ss_cold | extracted core |
+| logic_reset | 0 unknown outputs | 0 | tt | sequencer RTL in Icarus |
+| tester_readout (own row) | at most 0.3 mV | 0.034 mV at ff_hot | tt, ss_cold, ss_hot, ff_hot | noise estimate of the extracted core |
+| latch_memory (own row) | at most 0.05 mV | 0, under the bench's 4 uV resolution at the latch | ss_cold | schematic StrongARM and SR latch with extracted wire loads |
 
-Further figures of `make corners` are listed in the next table.
+On the extraction the gain from the input to the latch is 13.3 to 13.8 at
+ss_cold and 10.4 to 11.1 at ss_hot over the 40 samples, and the offset of the
+chain ahead of the latch has a sigma of 0.064 mV at ss_cold and 0.055 mV at
+ss_hot.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| preamplifier gain | 12.69 | 14.94 | 12.03 | 10.42 |
-| preamplifier output common mode (V) | 1.17 | 0.93 | 0.89 | 1.41 |
-| chopper switch (kOhm) | 2.05 | 2.60 | 2.70 | 0.88 |
-| track switch (kOhm) | 1.93 | 5.16 | 3.29 | 1.35 |
-| settled fraction of the track window | 0.942 | 0.925 | 0.920 | 0.961 |
-| input-referred noise from 1 MHz (uV rms) | 57.6 | 44.6 | 62.5 | 70.1 |
-| chopper break-before-make gap (ns) | 0.43 | 0.56 | 0.65 | 0.35 |
-| share off to strobe (ns) | 0.43 | 0.59 | 0.64 | 0.36 |
-
-Two budgets of the plan are missed by small amounts at ss_cold: the track
-switch is 5.16 kOhm against 5 kOhm, and the preamplifier output common mode is
-0.93 V against 0.95 V (0.89 V at ss_hot). Both are covered by the rows they
-serve, which are met.
+The delay row is also judged by signoff/dowchop_core.toml on the extracted
+core: 1.61 ns at ss_cold, with zero DRC errors and an LVS match (same CI run).
 
 A -2 mV symbol after a +50 mV one decodes without error when the pattern is
-0, 1 or 2 clocks late (`make typ`), so the pair resets remove the memory of a
-strong symbol. At 3 to 7 clocks late any pattern fails, because the vote
-window no longer holds three decisions of one symbol.
+0, 1 or 2 clocks late (`make typ` on the schematic of the first cut), so the
+pair resets remove the memory of a strong symbol. At 3 to 7 clocks late any
+pattern fails, because the vote window no longer holds three decisions of one
+symbol.
 
-## 5. Test mode
+## 5. Layout
+
+The core is drawn by layout/dowchop_core.py, which places three parts, each
+drawn by a file of its own (layout/part_frontend.py, layout/part_outchop.py,
+layout/part_latch.py) from the kit's Magic device generators, and joins them
+with straight metal 2 wires. The next figure shows the drawn core, 149.9 x 60.0 um
+(8994 um^2 of the extraction, `make layout`).
+
+![Drawn core](doc/plots/layout.png)
+
+The matching drawn in each part is listed in the next table.
+
+| Part | Matching |
+|---|---|
+| input chopper | straight and crossed gates in mirrored columns about the axis, each drive a metal 3 lane across both halves |
+| preamplifier | input pair in one row, dummy, A, B, B, A, dummy, six 11 um fingers a device; loads as two 33.25 um segments each, interleaved with dummy segments; tail and reference mirrors as unit devices side by side |
+| output chopper | each sampling capacitor as two 3.5 x 3.5 um units in a common-centroid column (B, A, A, B from the axis outward, mirrored below) inside a ring of 22 dummy units; the P half drawn once and mirrored; replica of the StrongARM input pair on the A plates |
+| StrongARM and SR latch | one half drawn and mirrored about the axis, tail switch on the axis with the strobe along it, SETN and RSTN mirrored up to the first isolation inverters, which sit beside the StrongARM |
+
+Supply, ground and tail currents run in metal 1 or above with via arrays.
+`make layout` prints the extracted wiring capacitance of each mirrored pair of
+nets, as in the next table.
+
+| Nets | P side (fF) | N side (fF) | Difference (fF) |
+|---|---|---|---|
+| preamplifier outputs POUTP/POUTN | 56.796 | 56.696 | +0.101 |
+| A plates AP/AN | 31.190 | 31.196 | -0.006 |
+| B plates and latch inputs BP/BN | 37.618 | 37.619 | -0.001 |
+| StrongARM outputs SETN/RSTN | 11.915 | 11.655 | +0.260 |
+| isolation inverter outputs SETI/RSTI | 4.395 | 4.239 | +0.156 |
+
+By the plan's figures, the 0.26 fF on SETN is about 0.04 mV at the input and
+the 0.10 fF on POUTP is a common load that chopping cancels.
+
+The strobe couples 0.040 fF onto BP and 0.039 fF onto BN, and every
+sampling, reset and share drive couples equally onto both plates of each pair
+to 1 aF.
+
+## 6. Corners, crossings and mismatch
+
+The next table gives the figures of `make corners` on the schematic core,
+before its wire estimates were replaced by the extraction (run of
+build/corners, 10.6 minutes on 8 cores with two runs in parallel). The first
+twelve lines span the specification's ranges at the tt, ss_cold and ff_hot
+process settings (res and cap as in those corners), and the last six are the
+crossings. The decode runs at ff_hot and the noise and preamplifier runs of
+the common-mode lines used the two-unit sampling capacitors of the drawn
+array, 0.6% more capacitance than the single ones of the other runs.
+
+| Corner | Gain | Out CM (V) | Chopper (kOhm) | Track switch (kOhm) | Settled | Tail margin (V) | Noise (uV rms) | Chopper gap (ns) | Share to strobe (ns) | Latch memory (mV at the latch) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -40 C, 1.62 V | 13.82 | 1.007 | 2.05 | 2.63 | 0.947 | 0.357 | 47.6 | 0.47 | 0.50 | 0 |
+| tt, -40 C, 1.98 V | 14.40 | 1.366 | 1.13 | 1.32 | 0.949 | 0.361 | 46.4 | 0.32 | 0.34 | 0.004 |
+| tt, 85 C, 1.62 V | 11.19 | 0.965 | 2.29 | 2.56 | 0.939 | 0.373 | 66.5 | 0.55 | 0.55 | 0.004 |
+| tt, 85 C, 1.98 V | 11.71 | 1.325 | 1.15 | 1.61 | 0.940 | 0.378 | 64.5 | 0.39 | 0.40 | 0.004 |
+| ss, -40 C, 1.62 V (ss_cold) | 14.94 | 0.933 | 2.60 | 5.16 | 0.925 | 0.333 | 44.6 | 0.56 | 0.59 | 0 |
+| ss, -40 C, 1.98 V | 15.68 | 1.293 | 1.81 | 1.78 | 0.928 | 0.338 | 44.1 | 0.38 | 0.39 | 0.004 |
+| ss, 85 C, 1.62 V (ss_hot) | 12.03 | 0.887 | 2.70 | 3.29 | 0.920 | 0.349 | 62.5 | 0.65 | 0.64 | 0.004 |
+| ss, 85 C, 1.98 V | 12.80 | 1.247 | 1.57 | 1.95 | 0.918 | 0.354 | 60.5 | 0.47 | 0.47 | 0.004 |
+| ff, -40 C, 1.62 V | 12.45 | 1.088 | 1.71 | 1.75 | 0.965 | 0.380 | 51.5 | 0.40 | 0.43 | 0 |
+| ff, -40 C, 1.98 V | 12.89 | 1.448 | 0.77 | 1.06 | 0.968 | 0.384 | 50.0 | 0.28 | 0.30 | 0.004 |
+| ff, 85 C, 1.62 V | 10.08 | 1.052 | 1.98 | 2.03 | 0.958 | 0.397 | 72.1 | 0.48 | 0.48 | 0.004 |
+| ff, 85 C, 1.98 V (ff_hot) | 10.42 | 1.412 | 0.88 | 1.35 | 0.961 | 0.401 | 70.1 | 0.35 | 0.36 | 0.004 |
+| ss, -40 C, 1.62 V, res and cap low | 12.18 | 1.106 | 2.60 | 2.56 | 0.961 | 0.336 | 52.3 | 0.56 | 0.59 | 0 |
+| ff, 85 C, 1.62 V, res and cap low | 10.08 | 1.052 | 1.98 | 2.03 | 0.958 | 0.397 | 72.1 | 0.48 | 0.48 | 0.004 |
+| ss_cold, input common mode 1.0 V | 15.10 | 0.936 | 3.73 | 5.09 | 0.922 | 0.248 | 45.1 | | | |
+| ss_cold, input common mode 1.2 V | 14.69 | 0.931 | 2.01 | 5.21 | 0.927 | 0.420 | 44.1 | | | |
+| ff_hot, input common mode 1.0 V | 10.40 | 1.414 | 0.74 | 1.35 | 0.962 | 0.315 | 69.9 | | | |
+| ff_hot, input common mode 1.2 V | 10.43 | 1.411 | 1.10 | 1.35 | 0.961 | 0.488 | 70.6 | | | |
+
+The decode bench decodes the 12-symbol pattern with no error at each of the
+six crossings. The gain row (12 at ss, 1.62 V, -40 C) is met there and at
+every crossing of that corner, also with res and cap low (12.18). The gain is
+below 12 at 85 C at tt and ff, where the specification sets no limit, and it
+costs no decode there. Three budgets of the plan are missed by small amounts,
+and the rows they serve are met: the track switch at ss_cold (5.16 kOhm
+against 5 kOhm), the preamplifier output common mode at ss_cold and ss_hot
+(0.93 and 0.89 V against 0.95 V), and the chopper's break-before-make gap at
+ff, 1.98 V, -40 C (0.28 ns against 0.3 ns, with no overlap). The latch-memory
+figure is at the 4 uV resolution of its bisection everywhere.
+
+`make mc` runs the test-mode bench on the 40 fixed-seed samples of the offset
+row at ss_cold and ss_hot, and the latch-memory bench on the StrongARM alone
+at ss_hot. The next table gives the residual offset of each sample by chopped
+bisection and the raw offset of phase 0, half the difference of the two
+frozen thresholds (schematic core before the extraction, build/mc, 24 minutes
+on 8 cores with five runs in parallel). From sample 6 of ss_hot on, the runs
+used the two-unit sampling capacitors of the drawn array, 0.6% more
+capacitance than the single ones before.
+
+| Corner | Residual mean (mV) | Residual sigma (mV) | Worst (mV) | Within 1 mV | Within 0.3 mV | Raw offset sigma (mV) | Worst raw (mV) |
+|---|---|---|---|---|---|---|---|
+| ss_cold | 0.023 | 0.160 | 0.375 | 40 of 40 | 39 of 40 | 0.853 | -2.56 |
+| ss_hot | 0.028 | 0.189 | 0.425 | 40 of 40 | 39 of 40 | 0.865 | -2.58 |
+
+The StrongARM alone has an offset sigma of 2.04 mV at ss_hot over the same
+40 samples (-3.49 to 4.35 mV), under the plan's 2.5 mV budget for R7. Over the
+gain to the latch it is most of the residual sigma.
+
+The stretch row (0.3 mV in 38 of 40) is missed on the extracted core (section
+4). The residual sigma needed is about 0.15 mV, and on the extraction the
+StrongARM's 2.04 mV over a gain to the latch of 10.4 to 11.1 at ss_hot gives
+about 0.19 mV before the chain ahead of the latch. One attempt with a
+StrongARM of twice the area did not move ss_hot and was not kept (dowchop
+design faults, section 11).
+
+## 7. Test mode
 
 With TEST high both choppers stay in the state PHASE and both pairs sample
 with that polarity, so the decision threshold is the residual offset plus or
@@ -125,31 +228,40 @@ as follows.
    of phase 0 is half their difference.
 
 The majority is needed because each decision carries the slicer's noise,
-which ngspice leaves out of a transient. With the noise estimate of each
-corner (45 to 71 uV rms from 1 kHz), the tester model (dowchop/tester.py)
-gives a worst readout error over 2000 trials of 0.034 mV with 101 decisions
-a step against 0.153 mV with one (`make corners`, ss_hot and ff_hot). At the
+which ngspice leaves out of a transient. With the noise estimate of the
+extracted core at each corner (39 to 59 uV rms from 1 kHz), the tester model
+(dowchop/tester.py) gives a worst readout error over 2000 trials of 0.034 mV
+with 101 decisions a step against 0.153 mV with one (noise bench of the CI
+run, ff_hot). At the
 plan's noise budget of 200 uV rms, one decision a step gives 0.37 mV and 101
 give 0.059 mV (`python3 -m dowchop.tester 200`). The project's row
 tester_readout holds this figure under the testmode limit at every corner.
-The bench itself is noiseless and takes one decision a step.
+The bench itself is noiseless and takes one decision a step. To save
+simulated time it bisects +/-4 mV in eight steps in each frozen phase, more
+than four times the raw-offset sigma of section 6, and +/-0.8 mV in five steps with
+chopping, and it skips one decision after each step and three after a change
+of TEST or PHASE, which is what its known timing needs. A threshold outside a
+window fails the run.
 
-## 6. Building and checking
+## 8. Building and checking
 
 The checks need the `signoff` command, which judges the project and is not
 part of it, along with ngspice 45, Verilator, Icarus Verilog, Yosys with
-read_slang, Python 3.11 and the sky130A kit under $PDK_ROOT. Only a run of
-`signoff run signoff/dowchop.toml` whose last line is SIGNOFF PASS is signed
-off. While parts are missing the last line is SIGNOFF OPEN, and
-signoff/pending lists every open item with its reason and best figure.
+read_slang, Magic, Netgen, Python 3.11 with gdstk and the sky130A kit under
+$PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. While
+parts are missing the last line is SIGNOFF OPEN, and signoff/pending lists
+every open item with its reason and best figure.
 
 The test command is
 
     make check
 
-which installs the Python package, builds the d_cosim library and the
-synthesized sequencer, writes the device tables, runs pytest and the logic
-benches, prints signoff/pending and runs `signoff run`. .ci/run calls it.
+which installs the Python package, builds the d_cosim library, the
+synthesized sequencer and the core's GDS, writes the device tables, runs
+pytest and the logic benches, prints signoff/pending and runs `signoff run` on
+signoff/dowchop_core.toml (DRC, LVS, extraction, the extracted delay row and
+the layout fault) and on signoff/dowchop.toml (every row of the
+specification). .ci/run calls it.
 
 The other targets are listed in the next table.
 
@@ -157,15 +269,32 @@ The other targets are listed in the next table.
 |---|---|
 | `make tables` | gm/ID, switch and gate-delay tables of the kit devices at the locked corners, under build/tables |
 | `make typ` | decode at tt, and a +50 mV symbol before a -2 mV one at each alignment of 0 to 7 clocks |
-| `make corners` | preamplifier, phase generator and noise benches at every corner |
+| `make corners` | preamplifier, phase generator, noise and latch-memory benches over the ranges, and decode at the crossings (section 6) |
+| `make mc` | residual and raw offsets of the 40 samples at ss_cold and ss_hot by bisection, and the StrongARM alone (section 6) |
+| `make layout` | the core's GDS, its sign-off, the mirrored-pair table, the layout plot and every row on the extraction |
 | `make testmode SEED=7` | the test-mode bisection of two mismatch samples of the draw SEED (seeds 70001 and 70002 for SEED=7) |
 | `make logic` | the sequencer testbench (vote window, tie, test mode, alignments) and the reset test |
 | `make stimulus` | regenerates the committed stimulus files in benches/ |
-| `make mc`, `make layout`, `make model`, `make datasheet` | not built yet; each exits 1 and is listed in signoff/pending |
+| `make model`, `make datasheet` | not built yet; each exits 1 and is listed in signoff/pending |
 
 Each ngspice run uses one thread, and `signoff` runs mismatch samples and
-corners in parallel. A transient of the core with the sequencer costs about
-34 s of CPU for each simulated microsecond. The longest single runs are a
-test-mode sample (6 us, about 3.5 minutes) and a decode run (3.2 us, about
-2 minutes). A whole `signoff run` on 8 cores took 14 minutes of wall time and
-95 minutes of CPU, and gave the figures of section 4.
+corners in parallel. The benches take a largest step of 400 ps. Against
+100 ps it moved the held latch input of two offset samples at ss_hot by less
+than 0.2 uV and the delay at ss_cold by 0.008 ns, and it ran about 1.5 times
+faster. The run-minutes of each bench in the CI run are given in the next
+table.
+
+| Bench | Runs | Simulated a run | Run-minutes | Longest run (s) |
+|---|---|---|---|---|
+| offset | 80 | 0.385 us | 20.3 | 25 |
+| testmode | 10 | 2.94 us | 16.8 | 105 |
+| decode | 4 | 3.2 us | 7.9 | 124 |
+| supply | 1 | 1.1 us | 1.9 | 112 |
+| delay (both configurations) | 2 | 0.51 us | 0.6 | 19 |
+| noise, preamp, latch_memory | 6 | | 0.6 | 12 |
+| faults (latch buffers, strobe via) | 2 | | 0.2 | 10 |
+
+The whole `.ci/run` on a clean clone, with an empty HOME, took 8.1 minutes of
+wall time and 48 minutes of CPU on 8 cores, builds, tables and tests
+included. Its last lines were SIGNOFF PASS for signoff/dowchop_core.toml and
+SIGNOFF OPEN for signoff/dowchop.toml, which gave the figures above.
