@@ -1,4 +1,4 @@
-* pairs_extracted.spice   extracted capacitors of a mirrored core, written by hand
+* pairs_extracted.spice   extracted capacitors of a mirrored core, test case
 .subckt dowchop_core BP BN STB SETN RSTN POUTP POUTN VSS
 Cw0 BP VSS 2.0f
 Cw1 BN VSS 2.0f
