@@ -73,8 +73,8 @@ from the schematic or the extracted core.
        gm/ID among the offset corners.
      - costs margin
      - Pair widened for a gain of 12 or more at ss_hot.
-     - ``make corners``: gain 14.94 at ss_cold, 12.03 at ss_hot, 12.69 at
-       tt, 10.42 at ff_hot.
+     - ``make corners`` on the extracted core: gain 15.10 at ss_cold, 12.12
+       at ss_hot, 10.56 at ff_hot.
    * - R7
      - The StrongARM offset was credited to its input pair alone.
      - can block the offset row
@@ -90,29 +90,30 @@ from the schematic or the extracted core.
      - costs margin
      - Input common mode 1.1 V, lvt chopper gates, switches sized for
        5 kOhm at ss_cold.
-     - ``make corners``, preamp bench at ss_cold: chopper 2.60 kOhm, track
-       switch 5.16 kOhm, over the 5 kOhm budget by 3%. The noise bench
-       includes the 1 kOhm source and the chopper. ``make corners`` at 1.0 V
-       and 1.2 V common mode: chopper 3.73 and 2.01 kOhm at ss_cold, and
-       decode without error at ss_cold and ff_hot (schematic).
+     - ``make corners`` on the extracted core, preamp bench at ss_cold:
+       chopper 2.60 kOhm, track switch 5.50 kOhm, over the 5 kOhm budget by
+       10%. The noise bench includes the 1 kOhm source and the chopper.
+       ``make corners`` at 1.0 V and 1.2 V common mode: chopper 3.73 and
+       2.01 kOhm at ss_cold, and decode without error at ss_cold and
+       ff_hot.
    * - R9
      - The cascode tail has almost no room at ss_cold with a low input
        common mode.
      - costs margin
      - Input range 1.0 V to 1.2 V; tail devices sized for 2 Vdsat of
        0.15 V or less.
-     - ``make corners`` at 1.1 V and ss_cold: mirror Vdsat 0.16 V and
-       cascode Vdsat 0.05 V, over the 0.15 V budget, with 0.33 V of margin
-       left on the tail. At 1.0 V common mode and ss_cold (``make
-       corners``) the tail keeps 0.25 V of margin over the cascode's Vdsat,
-       and decode has no error.
+     - ``make corners`` on the extracted core at 1.1 V and ss_cold: mirror
+       Vdsat 0.16 V and cascode Vdsat 0.05 V, over the 0.15 V budget, with
+       0.33 V of margin left on the tail. At 1.0 V common mode and ss_cold
+       the tail keeps 0.25 V of margin over the cascode's Vdsat, and decode
+       has no error.
    * - R10
      - The sampling time constant ignored the switch resistance and cap
        high.
      - minor
      - Budget (RL + Rswitch)(C + Cnode) of 5 ns or less at ss_hot.
-     - ``make corners``: time constant 1.45 ns and 0.920 of the final
-       value reached in the track window at ss_hot.
+     - ``make corners`` on the extracted core: time constant 1.71 ns and
+       0.880 of the final value reached in the track window at ss_hot.
    * - S1
      - Only the drawn leaves would be checked. A strobe wire coupling 1 fF
        more to one C_B plate than to the other gives 1.35 mV of input

@@ -29,7 +29,7 @@ slicer adds the phase generator and the estimated loads of the phase wires.
 |---|---|---|
 | input chopper | spice/dowchop_inchop.spice | four lvt transmission gates, straight and crossed |
 | preamplifier | spice/dowchop_preamp.spice | nfet_01v8_lvt pair (ABBA), res_high_po loads, self-cascode tail mirror 1:4 from IREF |
-| output chopper | spice/dowchop_outchop.spice | polarity-selecting track switches, pair resets, share switches, four 5 x 5 um MIM capacitors, latch-load replica on C_A |
+| output chopper | spice/dowchop_outchop.spice | polarity-selecting track switches, pair resets, share switches, four MIM sampling capacitors, each two 3.5 x 3.5 um units, latch-load replica on C_A |
 | StrongARM latch | spice/dowchop_strongarm.spice | nfet_01v8 input pair 16/0.5 um on the C_B plates |
 | SR latch | spice/dowchop_srlatch.spice | non-inverting isolation buffers, NAND SR latch on the active-low StrongARM outputs, DEC buffer |
 | phase generator | spice/dowchop_phasegen.spice | break-before-make gating of requests and CHOP, reset pulses, switch and strobe drivers |
@@ -62,8 +62,8 @@ edge 15.6 ns after the strobe.
 
 The slot counter starts on the third rising CLK edge after RST_N rises. The
 receiver must start symbol n a quarter clock after rising edge 3 + 8n, and the
-decoder tolerates a pattern up to two clocks later than that (doc/design_review.rst,
-section 2). SYM and SYM_VALID for symbol n appear on rising edge 12 + 8n, 8.75
+decoder tolerates a pattern up to two clocks later than that (dowchop design
+review rows, section 2). SYM and SYM_VALID for symbol n appear on rising edge 12 + 8n, 8.75
 clocks (273 ns) after the symbol starts. A tie of two against two keeps the
 previous SYM.
 
@@ -145,71 +145,78 @@ to 1 aF.
 
 ## 6. Corners, crossings and mismatch
 
-The next table gives the figures of `make corners` on the schematic core,
-before its wire estimates were replaced by the extraction (run of
-build/corners, 10.6 minutes on 8 cores with two runs in parallel). The first
-twelve lines span the specification's ranges at the tt, ss_cold and ff_hot
-process settings (res and cap as in those corners), and the last six are the
-crossings. The decode runs at ff_hot and the noise and preamplifier runs of
-the common-mode lines used the two-unit sampling capacitors of the drawn
-array, 0.6% more capacitance than the single ones of the other runs.
+The next table gives the figures of `make corners` on the extracted core
+(run of build/corners on commit d6e785f, 6.2 minutes on 8 cores with eight
+runs in parallel). The preamplifier, noise and phase-generator benches
+simulate the extracted core with static switch drives or the schematic phase
+generator; the latch-memory bench simulates the schematic StrongARM and SR
+latch with extracted wire loads. The first twelve lines span the
+specification's ranges at the tt, ss_cold and ff_hot process settings (res
+and cap as in those corners), and the last six are the crossings. The ff_hot
+corner already takes res and cap low, so its line at 85 C and 1.62 V and the
+crossing of fast and hot at 1.62 V are one run setting and agree.
 
 | Corner | Gain | Out CM (V) | Chopper (kOhm) | Track switch (kOhm) | Settled | Tail margin (V) | Noise (uV rms) | Chopper gap (ns) | Share to strobe (ns) | Latch memory (mV at the latch) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, -40 C, 1.62 V | 13.82 | 1.007 | 2.05 | 2.63 | 0.947 | 0.357 | 47.6 | 0.47 | 0.50 | 0 |
-| tt, -40 C, 1.98 V | 14.40 | 1.366 | 1.13 | 1.32 | 0.949 | 0.361 | 46.4 | 0.32 | 0.34 | 0.004 |
-| tt, 85 C, 1.62 V | 11.19 | 0.965 | 2.29 | 2.56 | 0.939 | 0.373 | 66.5 | 0.55 | 0.55 | 0.004 |
-| tt, 85 C, 1.98 V | 11.71 | 1.325 | 1.15 | 1.61 | 0.940 | 0.378 | 64.5 | 0.39 | 0.40 | 0.004 |
-| ss, -40 C, 1.62 V (ss_cold) | 14.94 | 0.933 | 2.60 | 5.16 | 0.925 | 0.333 | 44.6 | 0.56 | 0.59 | 0 |
-| ss, -40 C, 1.98 V | 15.68 | 1.293 | 1.81 | 1.78 | 0.928 | 0.338 | 44.1 | 0.38 | 0.39 | 0.004 |
-| ss, 85 C, 1.62 V (ss_hot) | 12.03 | 0.887 | 2.70 | 3.29 | 0.920 | 0.349 | 62.5 | 0.65 | 0.64 | 0.004 |
-| ss, 85 C, 1.98 V | 12.80 | 1.247 | 1.57 | 1.95 | 0.918 | 0.354 | 60.5 | 0.47 | 0.47 | 0.004 |
-| ff, -40 C, 1.62 V | 12.45 | 1.088 | 1.71 | 1.75 | 0.965 | 0.380 | 51.5 | 0.40 | 0.43 | 0 |
-| ff, -40 C, 1.98 V | 12.89 | 1.448 | 0.77 | 1.06 | 0.968 | 0.384 | 50.0 | 0.28 | 0.30 | 0.004 |
-| ff, 85 C, 1.62 V | 10.08 | 1.052 | 1.98 | 2.03 | 0.958 | 0.397 | 72.1 | 0.48 | 0.48 | 0.004 |
-| ff, 85 C, 1.98 V (ff_hot) | 10.42 | 1.412 | 0.88 | 1.35 | 0.961 | 0.401 | 70.1 | 0.35 | 0.36 | 0.004 |
-| ss, -40 C, 1.62 V, res and cap low | 12.18 | 1.106 | 2.60 | 2.56 | 0.961 | 0.336 | 52.3 | 0.56 | 0.59 | 0 |
-| ff, 85 C, 1.62 V, res and cap low | 10.08 | 1.052 | 1.98 | 2.03 | 0.958 | 0.397 | 72.1 | 0.48 | 0.48 | 0.004 |
-| ss_cold, input common mode 1.0 V | 15.10 | 0.936 | 3.73 | 5.09 | 0.922 | 0.248 | 45.1 | | | |
-| ss_cold, input common mode 1.2 V | 14.69 | 0.931 | 2.01 | 5.21 | 0.927 | 0.420 | 44.1 | | | |
-| ff_hot, input common mode 1.0 V | 10.40 | 1.414 | 0.74 | 1.35 | 0.962 | 0.315 | 69.9 | | | |
-| ff_hot, input common mode 1.2 V | 10.43 | 1.411 | 1.10 | 1.35 | 0.961 | 0.488 | 70.6 | | | |
+| tt, -40 C, 1.62 V | 13.99 | 0.996 | 2.05 | 2.72 | 0.910 | 0.357 | 40.6 | 0.47 | 0.50 | 0 |
+| tt, -40 C, 1.98 V | 14.59 | 1.356 | 1.13 | 1.34 | 0.911 | 0.361 | 39.1 | 0.32 | 0.34 | 0.004 |
+| tt, 85 C, 1.62 V | 11.30 | 0.954 | 2.29 | 2.53 | 0.900 | 0.373 | 56.6 | 0.55 | 0.55 | 0.004 |
+| tt, 85 C, 1.98 V | 11.86 | 1.314 | 1.15 | 1.61 | 0.898 | 0.378 | 54.2 | 0.39 | 0.40 | 0.004 |
+| ss, -40 C, 1.62 V (ss_cold) | 15.10 | 0.921 | 2.60 | 5.50 | 0.885 | 0.333 | 38.3 | 0.56 | 0.59 | 0 |
+| ss, -40 C, 1.98 V | 15.87 | 1.281 | 1.81 | 1.81 | 0.887 | 0.338 | 37.5 | 0.38 | 0.39 | 0.004 |
+| ss, 85 C, 1.62 V (ss_hot) | 12.12 | 0.875 | 2.70 | 3.19 | 0.880 | 0.349 | 53.7 | 0.65 | 0.64 | 0.004 |
+| ss, 85 C, 1.98 V | 12.96 | 1.235 | 1.57 | 1.93 | 0.874 | 0.354 | 51.3 | 0.47 | 0.47 | 0.004 |
+| ff, -40 C, 1.62 V | 12.61 | 1.079 | 1.71 | 1.79 | 0.933 | 0.380 | 43.5 | 0.40 | 0.43 | 0 |
+| ff, -40 C, 1.98 V | 13.06 | 1.439 | 0.77 | 1.06 | 0.934 | 0.384 | 41.7 | 0.28 | 0.30 | 0.004 |
+| ff, 85 C, 1.62 V | 10.20 | 1.042 | 1.98 | 2.03 | 0.923 | 0.397 | 60.8 | 0.48 | 0.48 | 0.004 |
+| ff, 85 C, 1.98 V (ff_hot) | 10.56 | 1.403 | 0.88 | 1.35 | 0.923 | 0.401 | 58.4 | 0.35 | 0.36 | 0.004 |
+| ss, -40 C, 1.62 V, res and cap low | 12.35 | 1.096 | 2.60 | 2.63 | 0.930 | 0.336 | 44.5 | 0.56 | 0.59 | 0 |
+| ff, 85 C, 1.62 V, res and cap low | 10.20 | 1.042 | 1.98 | 2.03 | 0.923 | 0.397 | 60.8 | 0.48 | 0.48 | 0.004 |
+| ss_cold, input common mode 1.0 V | 15.28 | 0.923 | 3.73 | 5.44 | 0.885 | 0.248 | 39.0 | | | |
+| ss_cold, input common mode 1.2 V | 14.82 | 0.919 | 2.01 | 5.56 | 0.887 | 0.420 | 37.9 | | | |
+| ff_hot, input common mode 1.0 V | 10.54 | 1.404 | 0.74 | 1.35 | 0.923 | 0.315 | 58.0 | | | |
+| ff_hot, input common mode 1.2 V | 10.56 | 1.401 | 1.10 | 1.35 | 0.923 | 0.488 | 58.9 | | | |
 
 The decode bench decodes the 12-symbol pattern with no error at each of the
-six crossings. The gain row (12 at ss, 1.62 V, -40 C) is met there and at
-every crossing of that corner, also with res and cap low (12.18). The gain is
-below 12 at 85 C at tt and ff, where the specification sets no limit, and it
+six crossings. The gain row (12 at ss, 1.62 V, -40 C) is met there (15.10)
+and at every crossing of that corner, also with res and cap low (12.35). The
+gain is below 12 at 85 C at ff, where the specification sets no limit, and it
 costs no decode there. Three budgets of the plan are missed by small amounts,
-and the rows they serve are met: the track switch at ss_cold (5.16 kOhm
-against 5 kOhm), the preamplifier output common mode at ss_cold and ss_hot
-(0.93 and 0.89 V against 0.95 V), and the chopper's break-before-make gap at
-ff, 1.98 V, -40 C (0.28 ns against 0.3 ns, with no overlap). The latch-memory
-figure is at the 4 uV resolution of its bisection everywhere.
+and the rows they serve are met: the track switch at ss_cold (5.50 kOhm
+against 5 kOhm, 5.56 kOhm at an input common mode of 1.2 V), the
+preamplifier output common mode at ss_cold and ss_hot (0.92 and 0.88 V
+against 0.95 V), and the chopper's break-before-make gap at ff, 1.98 V,
+-40 C (0.28 ns against 0.3 ns, with no overlap). The sampling network settles
+to 0.87 to 0.93 of its final value in the track window, against 0.92 to 0.97
+on the schematic before the extraction, and the gain figure includes this.
+The latch-memory figure is at the 4 uV resolution of its bisection
+everywhere.
 
 `make mc` runs the test-mode bench on the 40 fixed-seed samples of the offset
 row at ss_cold and ss_hot, and the latch-memory bench on the StrongARM alone
 at ss_hot. The next table gives the residual offset of each sample by chopped
 bisection and the raw offset of phase 0, half the difference of the two
-frozen thresholds (schematic core before the extraction, build/mc, 24 minutes
-on 8 cores with five runs in parallel). From sample 6 of ss_hot on, the runs
-used the two-unit sampling capacitors of the drawn array, 0.6% more
-capacitance than the single ones before.
+frozen thresholds (extracted core, run of build/mc on commit d6e785f, 20.9
+minutes on 8 cores with eight runs in parallel).
 
 | Corner | Residual mean (mV) | Residual sigma (mV) | Worst (mV) | Within 1 mV | Within 0.3 mV | Raw offset sigma (mV) | Worst raw (mV) |
 |---|---|---|---|---|---|---|---|
-| ss_cold | 0.023 | 0.160 | 0.375 | 40 of 40 | 39 of 40 | 0.853 | -2.56 |
-| ss_hot | 0.028 | 0.189 | 0.425 | 40 of 40 | 39 of 40 | 0.865 | -2.58 |
+| ss_cold | 0.046 | 0.153 | 0.425 | 40 of 40 | 37 of 40 | 0.818 | -1.75 |
+| ss_hot | 0.070 | 0.174 | 0.525 | 40 of 40 | 37 of 40 | 0.845 | -1.80 |
+
+The test-mode readout of these 80 samples differs from the residual by at
+most 0.159 mV (at ss_cold, sample 34), under the testmode row's 0.3 mV.
 
 The StrongARM alone has an offset sigma of 2.04 mV at ss_hot over the same
-40 samples (-3.49 to 4.35 mV), under the plan's 2.5 mV budget for R7. Over the
+40 samples (-3.51 to 4.38 mV), under the plan's 2.5 mV budget for R7. Over the
 gain to the latch it is most of the residual sigma.
 
 The stretch row (0.3 mV in 38 of 40) is missed on the extracted core (section
-4). The residual sigma needed is about 0.15 mV, and on the extraction the
-StrongARM's 2.04 mV over a gain to the latch of 10.4 to 11.1 at ss_hot gives
-about 0.19 mV before the chain ahead of the latch. One attempt with a
-StrongARM of twice the area did not move ss_hot and was not kept (dowchop
-design faults, section 11).
+4, and 37 of 40 by bisection in the table above). The residual sigma needed is
+about 0.15 mV, and on the extraction the StrongARM's 2.04 mV over a gain to
+the latch of 10.4 to 11.1 at ss_hot gives about 0.19 mV before the chain
+ahead of the latch. One attempt with a StrongARM of twice the area did not
+move ss_hot and was not kept (dowchop design faults, section 11).
 
 ## 7. Test mode
 
