@@ -9,15 +9,13 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import MET1, MET2, label, rect  # noqa: E402
+from kit import HEIGHT, MET1, MET2, RAIL, label, rect  # noqa: E402
 import part_frontend  # noqa: E402
 import part_latch  # noqa: E402
 import part_outchop  # noqa: E402
 
 BUILD  = Path(os.environ.get("BUILD", "build")) / "layout"
-HEIGHT = 60.0
-GAP    = 3.0
-RAIL   = 2.0
+GAP = 3.0
 
 # nets that cross from one part into the next, at the part edges
 JOINS = [

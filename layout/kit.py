@@ -49,6 +49,29 @@ STACK = [LI, MCON, MET1, VIA1, MET2, VIA2, MET3, VIA3, MET4]
 MIN_AREA = {LI: 0.0561, MET1: 0.083, MET2: 0.0676, MET3: 0.24, MET4: 0.24}
 
 # -----------------------------------------------------------------------------
+# Part frame
+# -----------------------------------------------------------------------------
+
+# Every part of the core is one row of this height, symmetric about AXIS, with
+# its VSS and VDD rails in metal 1 along the bottom and top edges, so the parts
+# abut side by side and their rails join.
+HEIGHT = 60.0
+AXIS   = 30.0
+RAIL   = 2.0
+
+
+def snap(value):
+    """value on the kit's 5 nm grid."""
+    return round(round(value / 0.005) * 0.005, 3)
+
+
+def rails(cell, width):
+    """VSS rail along the bottom edge and VDD rail along the top edge of a part."""
+    rect(cell, MET1, 0.0, 0.0, width, RAIL)
+    rect(cell, MET1, 0.0, HEIGHT - RAIL, width, HEIGHT)
+
+
+# -----------------------------------------------------------------------------
 # Kit devices
 # -----------------------------------------------------------------------------
 

@@ -8,15 +8,8 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import LI, MET1, MET2, MET3, NWELL, device, label, rect, via, wire  # noqa: E402
-
-HEIGHT = 60.0
-AXIS   = 30.0
-RAIL   = 2.0
-
-
-def snap(value):
-    return round(round(value / 0.005) * 0.005, 3)
+from kit import (AXIS, HEIGHT, LI, MET1, MET2, MET3, NWELL, RAIL, device, label,  # noqa: E402
+                 rails, rect, snap, via, wire)
 
 
 def place(cell, device_cell, x, y):
@@ -302,8 +295,7 @@ def draw(lib):
     draw_tail(lib, cell, pins)
     draw_loads(lib, cell, pins)
 
-    rect(cell, MET1, 0, 0, WIDTH, RAIL)
-    rect(cell, MET1, 0, HEIGHT - RAIL, WIDTH, HEIGHT)
+    rails(cell, WIDTH)
     pins["VSS"] = (MET1, 0.0, RAIL / 2)
     pins["VDD"] = (MET1, 0.0, HEIGHT - RAIL / 2)
     return cell, pins

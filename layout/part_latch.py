@@ -9,14 +9,12 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import DIFF, MET1, MET2, MET3, MET4, NWELL, VIA1, VIA2, device, label, rect, via, wire
+from kit import (AXIS, DIFF, HEIGHT, MET1, MET2, MET3, MET4, NWELL, VIA1, VIA2, device, label,
+                 rails, rect, snap, via, wire)
 
 # -----------------------------------------------------------------------------
 # Floor plan (um)
 # -----------------------------------------------------------------------------
-
-HEIGHT = 60.0
-AXIS   = 30.0
 
 # StrongARM columns (the P half is drawn once and mirrored about the axis)
 PAIR_X      = 3.6     # XM1 over XM0
@@ -46,10 +44,6 @@ VDD_SIDE   = (16.5, 17.1)
 CROSS_OPEN = (7.4, 9.4)       # gap in VDD_CROSS over the output crossing
 
 DEC_Y = 52.4
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
 
 
 # -----------------------------------------------------------------------------
@@ -424,8 +418,7 @@ def draw(lib):
     # rails and straps
     # The straps stop 0.3 um short of the edges, so no met4 of a part
     # abutted above or below can touch them.
-    rect(cell, MET1, 0, 0, width, 2.0)
-    rect(cell, MET1, 0, HEIGHT - 2.0, width, HEIGHT)
+    rails(cell, width)
     for x0, x1 in (VSS_PAIR, VSS_SIDE, VDD_SIDE):
         rect(cell, MET4, x0, 0.3, x1, HEIGHT - 0.3)
     for x0, x1 in (VSS_PAIR, VSS_SIDE):

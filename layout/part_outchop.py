@@ -9,15 +9,13 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import MCON, MET1, MET2, MET3, MET4, cuts, device, label, rect, via
+from kit import AXIS, HEIGHT, MCON, MET1, MET2, MET3, MET4, cuts, device, label, rails, rect, via
 
 # -----------------------------------------------------------------------------
 # Floorplan
 # -----------------------------------------------------------------------------
 
-HEIGHT = 60.0
-AXIS   = 30.0
-WIDTH  = 55.8
+WIDTH = 55.8
 
 # band buses on met3, P side (the N side is the mirror image)
 BUS_BP  = 31.4
@@ -324,8 +322,7 @@ def draw(lib):
     draw_array(lib, cell)
 
     # rails and straps
-    rect(cell, MET1, 0.0, 0.0, WIDTH, 2.0)
-    rect(cell, MET1, 0.0, HEIGHT - 2.0, WIDTH, HEIGHT)
+    rails(cell, WIDTH)
     rect(cell, MET1, VSS_STRAP[0], 0.0, VSS_STRAP[1], VSS_ROW[1])
     rect(cell, MET1, VDD_STRAP[0], HEIGHT - VDD_ROW[1], VDD_STRAP[1], HEIGHT)
     rect(cell, MET1, REPLICA_X - 1.5, 1.0, REPLICA_X - 1.22, HEIGHT - 2.3)
