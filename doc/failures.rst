@@ -109,12 +109,12 @@ names. The SR latch is now a NAND latch on the StrongARM's active-low outputs,
 behind non-inverting buffers of two inverters a side, so each StrongARM output
 drives one inverter gate whatever the latch holds. The latch-memory bench
 measures the threshold at the latch input just after a 0 and just after a 1.
-At ss_cold the two agree to its 4 uV resolution (``signoff sim`` of
-latch_memory at ss_cold), against 3.47 mV at the latch input, 0.29 mV
-referred to the input, with the buffers left out. The delay at ss_cold is
-0.89 ns (``signoff sim`` of delay at ss_cold), and the worst test-mode readout
-error of the ten samples at tt is 0.069 mV (``signoff sim`` of testmode at tt,
-10 samples).
+On the schematic core, before it was drawn, the two agree at ss_cold to the
+bench's 4 uV resolution (``signoff sim`` of latch_memory at ss_cold), against
+3.47 mV at the latch input, 0.29 mV referred to the input, with the buffers
+left out. On the same schematic the delay at ss_cold is 0.89 ns (``signoff
+sim`` of delay at ss_cold), and the worst test-mode readout error of the ten
+samples at tt is 0.069 mV (``signoff sim`` of testmode at tt, 10 samples).
 
 11. Stretch row missed on the extracted core
 ============================================
@@ -147,4 +147,5 @@ bus of the input pair.
 ``make testmode SEED=7`` stopped before any simulation, because ``signoff
 sim`` takes no mismatch sample count of 1 (it takes 0, or 2 or more). The
 target now runs two samples of the draw SEED (seeds 70001 and 70002 for
-SEED=7), which gave readout errors of 0.050 and 0.066 mV at tt.
+SEED=7), which gave readout errors of 0.050 and 0.066 mV at tt on the
+extracted core.
