@@ -293,16 +293,16 @@ table.
 
 | Bench | Runs | Simulated a run | Run-minutes | Longest run (s) |
 |---|---|---|---|---|
-| offset | 80 | 0.385 us | 22.5 | 23 |
-| testmode | 10 | 2.94 us | 18.7 | 123 |
-| decode | 4 | 3.2 us | 9.3 | 145 |
-| supply | 1 | 1.1 us | 2.0 | 120 |
-| delay (both configurations) | 2 | 0.51 us | 0.8 | 26 |
-| noise, preamp, latch_memory | 6 | | 0.7 | 13 |
-| faults (latch buffers, strobe via) | 2 | | 0.2 | 11 |
+| offset | 80 | 0.385 us | 19.7 | 18 |
+| testmode | 10 | 2.94 us | 17.3 | 109 |
+| decode | 4 | 3.2 us | 8.3 | 128 |
+| supply | 1 | 1.1 us | 1.9 | 114 |
+| delay (both configurations) | 2 | 0.51 us | 0.8 | 22 |
+| noise, preamp, latch_memory | 6 | | 0.5 | 11 |
+| faults (latch buffers, strobe via) | 2 | | 0.2 | 10 |
 
-The whole `.ci/run` on a clean clone of commit 07ba07e, with an empty HOME,
-took 9.2 minutes of wall time and 55 minutes of CPU on 8 cores, builds,
+The whole `.ci/run` on a clean clone of commit 195f1f9, with an empty HOME,
+took 8.2 minutes of wall time and 49 minutes of CPU on 8 cores, builds,
 tables and tests included. Its last lines were SIGNOFF PASS for
 signoff/dowchop_core.toml and SIGNOFF OPEN for signoff/dowchop.toml, which
 gave the figures above. `make corners` takes about 6 minutes and `make mc`
