@@ -15,6 +15,9 @@ export PDK_ROOT ?= /opt/pdk
 
 include mk/python.mk
 include mk/logic.mk
+include mk/flow.mk
+include mk/model.mk
+include mk/datasheet.mk
 
 .PHONY: all build gds typ corners mc layout testmode model logic datasheet \
         signoff pending check stimulus
@@ -88,10 +91,6 @@ testmode: build
 	    --out $(BUILD)/testmode
 
 logic: logic-tb logic-reset
-
-# The parts below are not built yet; signoff/pending lists each of them.
-model datasheet:
-	@echo "make $@: not built yet, see signoff/pending"; exit 1
 
 # -----------------------------------------------------------------------------
 # Checks

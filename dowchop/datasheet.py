@@ -1,0 +1,781 @@
+# =============================================================================
+# dowchop/datasheet.py
+# Datasheet tables and plots from the recorded runs
+# =============================================================================
+
+"""Run as ``python3 -m dowchop.datasheet [--records DIR] [--tables DIR] [--plots DIR]``.
+
+Reads the records of doc/records and writes the generated tables of the
+datasheet as reStructuredText and its plots as PNG. A table whose record is
+missing is replaced by a sentence saying so, and the command then fails.
+"""
+
+from __future__ import annotations
+
+import argparse
+import csv
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .measure import MeasureError, bisection_threshold, phase_offsets, worst_case
+from .records import CORNER_FIGURES, MC_FIGURES, STRONGARM_FIGURES
+
+
+class DatasheetError(Exception):
+    pass
+
+
+class MissingRecord(DatasheetError):
+    pass
+
+
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+SETS = ("range", "crossings", "common_mode")
+STATES = (("0", "PHASE 0"), ("1", "PHASE 1"), ("chop", "chopped"))
+
+COLUMNS = {
+    "signoff":            ("configuration", "row", "corner", "sample", "value", "unit",
+                           "netlist", "status", "limit", "note"),
+    "signoff_runs":       ("configuration", "bench", "corner", "sample", "figure", "value"),
+    "mc":                 ("corner", "sample", *MC_FIGURES),
+    "strongarm":          ("corner", "sample", *STRONGARM_FIGURES),
+    "corners":            ("set", "point", "setting",
+                           *(f"{bench}.{name}" for bench, names in CORNER_FIGURES.items()
+                             for name in names)),
+    "testmode":           ("corner", "sample", "phase", "step", "input_mv", "dec"),
+    "model_distribution": ("corner", "sample", "residual_mv"),
+    "ser":                ("corner", "amplitude_mv", "offset_mv", "symbols", "errors", "ser"),
+}
+
+# netlists behind the rows of the sign-off run
+SLICER = "extracted core, schematic phase generator, sequencer RTL in d_cosim"
+NETLISTS = {
+    ("dowchop", "decode_typ"):     SLICER,
+    ("dowchop", "decode"):         SLICER,
+    ("dowchop", "decode_symbols"): SLICER,
+    ("dowchop", "delay"):          SLICER,
+    ("dowchop", "offset"):         SLICER,
+    ("dowchop", "offset_stretch"): SLICER,
+    ("dowchop", "testmode"):       SLICER,
+    ("dowchop", "supply"):         "extracted core, schematic phase generator, sequencer as kit cells",
+    ("dowchop", "noise"):          "extracted core",
+    ("dowchop", "gain"):           "extracted core",
+    ("dowchop", "logic_reset"):    "sequencer RTL in Icarus",
+    ("dowchop", "tester_readout"): "tester model at the noise estimate of the extracted core",
+    ("dowchop", "latch_memory"):   "schematic StrongARM and SR latch, extracted wire loads",
+    ("dowchop_core", "delay"):     "extracted core",
+}
+STRONGARM_NETLIST = "schematic StrongARM and SR latch with extracted wire loads"
+
+PLOT_SIZE = (6.0, 4.0)
+PLOT_DPI = 100
+
+
+# -----------------------------------------------------------------------------
+# Records
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Record:
+    name: str
+    path: Path
+    command: str
+    commit: str
+    source: str
+    rows: list
+
+    @property
+    def run(self):
+        return f"``{self.command}``, commit {self.commit}"
+
+    def number(self, row, key):
+        text = row[key]
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{self.path}, line {row['_line']}: {key} {text!r} "
+                                 "is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{self.path}, line {row['_line']}: {key} is {text}")
+        return value
+
+
+def read_record(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise MissingRecord(f"{path} is missing")
+    lines = path.read_text().splitlines()
+
+    meta, start = {}, 0
+    while start < len(lines) and lines[start].startswith("#"):
+        key, colon, value = lines[start][1:].strip().partition(":")
+        if colon and key.strip() in ("kind", "source", "command", "commit"):
+            meta[key.strip()] = value.strip()
+        start += 1
+    for key in ("command", "commit"):
+        if not meta.get(key):
+            raise DatasheetError(f"{path}: no '# {key}:' comment, so the run is not named")
+
+    reader = csv.reader(lines[start:])
+    header = next(reader, None)
+    if header is None:
+        raise DatasheetError(f"{path}: no header row")
+    missing = [column for column in columns if column not in header]
+    if missing:
+        raise DatasheetError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for line, cells in enumerate(reader, start=start + 2):
+        if len(cells) != len(header):
+            raise DatasheetError(f"{path}, line {line}: {len(cells)} cells for {len(header)} columns")
+        row = dict(zip(header, cells))
+        row["_line"] = line
+        rows.append(row)
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return Record(path.stem, path, meta["command"], meta["commit"], meta.get("source", ""), rows)
+
+
+# -----------------------------------------------------------------------------
+# Text helpers
+# -----------------------------------------------------------------------------
+
+def banner(records):
+    names = ", ".join(f"doc/records/{record}.csv" for record in records)
+    return (f".. Generated by dowchop.datasheet from {names}.\n"
+            ".. Edit the records or the generator, not this file.\n\n")
+
+
+def list_table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}".rstrip())
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def figure(png, caption):
+    return f".. figure:: plots/{png}\n\n   {caption}\n"
+
+
+def fixed(value, digits):
+    return "" if value is None else f"{value:.{digits}f}"
+
+
+def count_of(count, total):
+    return f"{count} of {total}"
+
+
+def sigma(values):
+    return float(np.std(values, ddof=1)) if len(values) > 1 else None
+
+
+def worst_magnitude(values):
+    """Value of largest magnitude, sign kept."""
+    name, _ = worst_case({index: abs(value) for index, value in enumerate(values)}, "larger")
+    return values[name]
+
+
+def residual_statistics(values):
+    values = [float(value) for value in values]
+    return {
+        "samples": len(values),
+        "mean": float(np.mean(values)),
+        "sigma": sigma(values),
+        "worst": worst_magnitude(values),
+        "within_1mv": sum(abs(value) <= 1.0 for value in values),
+        "within_0p3mv": sum(abs(value) <= 0.3 for value in values),
+    }
+
+
+def by_corner(record, key, rows=None):
+    """{corner: [values]} of one column, corners in record order, samples only."""
+    values = {}
+    for row in record.rows if rows is None else rows:
+        if row["sample"] == "":
+            continue
+        values.setdefault(row["corner"], []).append(record.number(row, key))
+    if not values:
+        raise DatasheetError(f"{record.path}: no sample rows")
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Sign-off rows and characteristics at the corners
+# -----------------------------------------------------------------------------
+
+def same_run(first, second):
+    if (first.command, first.commit, first.source) != (second.command, second.commit, second.source):
+        raise DatasheetError(f"{first.path} and {second.path} come from different runs")
+
+
+def signoff_groups(signoff):
+    """{(configuration, row): [rows]} of the judged rows, in record order."""
+    groups = {}
+    for row in signoff.rows:
+        if row["note"].endswith(" check"):
+            continue
+        groups.setdefault((row["configuration"], row["row"]), []).append(row)
+    return groups
+
+
+def place(row):
+    if row["sample"].startswith("mean of"):
+        return f"{row['corner']}, {row['sample']} samples"
+    if row["sample"]:
+        return f"{row['corner']} sample {row['sample']}"
+    return row["corner"]
+
+
+def signoff_table(signoff):
+    header = ["Row", "Limit", "Worst", "Where", "Values", "Status", "Netlist"]
+    rows, pending = [], {}
+    for (configuration, name), group in signoff_groups(signoff).items():
+        if group[0]["status"] == "pending":
+            pending.setdefault(group[0]["note"], []).append(f"``{name}``")
+            continue
+        values = {index: signoff.number(row, "value") for index, row in enumerate(group)}
+        worse = "smaller" if group[0]["limit"].startswith("at least") else "larger"
+        index, worst = worst_case(values, worse)
+        spread = (f"{len(values)}, {min(values.values()):.5g} to {max(values.values()):.5g}"
+                  if len(values) > 1 else "1")
+        status = {"pass": "met", "fail": "missed"}.get(group[0]["status"], group[0]["status"])
+        netlist = NETLISTS.get((configuration, name), f"labelled {group[0]['netlist']} by the tool")
+        label = f"``{name}`` ({configuration})" + (", a .noise estimate" if name == "noise" else "")
+        rows.append([label, f"{group[0]['limit']} {group[0]['unit']}",
+                     f"{worst:.5g}", place(group[index]), spread, status, netlist])
+
+    title = (f"Rows of the sign-off run of each configuration ({signoff.run})")
+    text = banner(["signoff"]) + list_table(title, header, rows)
+    if pending:
+        text += "\nThe rows below have no bench in this run, so they are pending.\n\n"
+        for reason, names in pending.items():
+            text += f"* {', '.join(names)}: {reason}.\n"
+    return text
+
+
+def corner_cells(values, digits):
+    return [fixed(values.get(corner), digits) for corner in CORNERS]
+
+
+def characteristics_table(signoff, runs):
+    same_run(signoff, runs)
+    groups = signoff_groups(signoff)
+
+    def row_values(configuration, name):
+        return {row["corner"]: signoff.number(row, "value")
+                for row in groups.get((configuration, name), []) if row["sample"] == ""}
+
+    def run_values(bench, figure_name):
+        return {row["corner"]: runs.number(row, "value") for row in runs.rows
+                if row["configuration"] == "dowchop" and row["bench"] == bench
+                and row["figure"] == figure_name and row["sample"] == ""}
+
+    testmode = groups.get(("dowchop", "testmode"), [])
+    testmode_worst = {}
+    for row in testmode:
+        value = signoff.number(row, "value")
+        testmode_worst[row["corner"]] = max(value, testmode_worst.get(row["corner"], value))
+
+    lines = [
+        ("Decode errors, 12 symbols at +/-2 mV", row_values("dowchop", "decode"), 0,
+         "symbols", SLICER),
+        ("Strobe-to-DEC delay, 10 mV overdrive", row_values("dowchop", "delay"), 2, "ns", SLICER),
+        ("Strobe to DEC rising", run_values("delay", "rise_ns"), 2, "ns", SLICER),
+        ("Strobe to DEC falling", run_values("delay", "fall_ns"), 2, "ns", SLICER),
+        ("Strobe-to-DEC delay, core configuration", row_values("dowchop_core", "delay"), 2, "ns",
+         NETLISTS[("dowchop_core", "delay")]),
+        ("Supply current, 32 MHz, reference excluded", row_values("dowchop", "supply"), 1, "uA",
+         NETLISTS[("dowchop", "supply")]),
+        ("Supply current of the analog core", run_values("supply", "analog_ua"), 1, "uA",
+         NETLISTS[("dowchop", "supply")]),
+        ("Supply current of the sequencer", run_values("supply", "digital_ua"), 1, "uA",
+         NETLISTS[("dowchop", "supply")]),
+        ("Input-referred noise, a .noise estimate", row_values("dowchop", "noise"), 1, "uV rms",
+         "extracted core"),
+        ("Preamplifier gain, DC sweep of +/-1 mV", row_values("dowchop", "gain"), 2, "V/V", "extracted core"),
+        ("Preamplifier gain, AC at low frequency in the noise bench", run_values("noise", "gain"), 2,
+         "V/V", "extracted core"),
+        (f"Test-mode readout against the residual, worst of {len(testmode)} samples",
+         testmode_worst, 3, "mV", SLICER),
+        ("Tester readout error, 101 decisions a step", row_values("dowchop", "tester_readout"), 3,
+         "mV", NETLISTS[("dowchop", "tester_readout")]),
+        ("Latch threshold after a 1 against a 0, at the input",
+         row_values("dowchop", "latch_memory"), 3, "mV", NETLISTS[("dowchop", "latch_memory")]),
+    ]
+    header = ["Parameter", *CORNERS, "Unit", "Netlist"]
+    rows = [[label, *corner_cells(values, digits), unit, netlist]
+            for label, values, digits, unit, netlist in lines if values]
+    title = f"Characteristics at the sign-off corners ({signoff.run})"
+    return banner(["signoff", "signoff_runs"]) + list_table(title, header, rows)
+
+
+# -----------------------------------------------------------------------------
+# Offset distribution
+# -----------------------------------------------------------------------------
+
+def offset_tables(mc, runs):
+    residual = by_corner(mc, "threshold_chopped_mv")
+    raw = by_corner(mc, "raw_mv")
+    phase0 = by_corner(mc, "threshold_phase0_mv")
+    phase1 = by_corner(mc, "threshold_phase1_mv")
+    corners = list(residual)
+    statistics = {corner: residual_statistics(residual[corner]) for corner in corners}
+
+    readout = {}
+    for corner in corners:
+        errors = {row["sample"]: mc.number(row, "readout_error_mv")
+                  for row in mc.rows if row["corner"] == corner and row["sample"]}
+        readout[corner] = worst_case(errors, "larger")
+
+    def cells(function):
+        return [function(corner) for corner in corners]
+
+    def within(corner, key):
+        return count_of(statistics[corner][key], statistics[corner]["samples"])
+
+    rows = [
+        ["Samples", *cells(lambda corner: str(statistics[corner]["samples"])), ""],
+        ["Residual offset, mean", *cells(lambda corner: fixed(statistics[corner]["mean"], 3)), "mV"],
+        ["Residual offset, sigma", *cells(lambda corner: fixed(statistics[corner]["sigma"], 3)), "mV"],
+        ["Residual offset, worst", *cells(lambda corner: fixed(statistics[corner]["worst"], 3)), "mV"],
+        ["Residual offset within 1 mV", *cells(lambda corner: within(corner, "within_1mv")), ""],
+        ["Residual offset within 0.3 mV", *cells(lambda corner: within(corner, "within_0p3mv")), ""],
+        ["Threshold sigma, PHASE 0", *cells(lambda corner: fixed(sigma(phase0[corner]), 3)), "mV"],
+        ["Threshold sigma, PHASE 1", *cells(lambda corner: fixed(sigma(phase1[corner]), 3)), "mV"],
+        ["Raw offset sigma, each phase", *cells(lambda corner: fixed(sigma(raw[corner]), 3)), "mV"],
+        ["Raw offset of PHASE 0, worst", *cells(lambda corner: fixed(worst_magnitude(raw[corner]), 2)), "mV"],
+        ["Test-mode readout against the residual, worst",
+         *cells(lambda corner: f"{readout[corner][1]:.3f} (sample {readout[corner][0]})"), "mV"],
+    ]
+    title = f"Residual and raw offset by bisection, {SLICER} ({mc.run})"
+    text = banner(["mc", "signoff_runs"]) + list_table(title, ["Parameter", *corners, "Unit"], rows)
+
+    # Offset bench of the sign-off run
+    bench = {}
+    for row in runs.rows:
+        if row["configuration"] == "dowchop" and row["bench"] == "offset" and row["sample"]:
+            bench.setdefault(row["corner"], {}).setdefault(row["figure"], []).append(
+                runs.number(row, "value"))
+    if bench:
+        bench_corners = list(bench)
+        for corner in bench_corners:
+            for name in ("within_1mv", "within_0p3mv", "gain_to_latch", "prelatch_offset_mv"):
+                if name not in bench[corner]:
+                    raise DatasheetError(f"{runs.path}: offset runs at {corner} lack {name}")
+
+        def bench_cells(function):
+            return [function(bench[corner]) for corner in bench_corners]
+
+        def right(figures, key):
+            return count_of(int(sum(figures[key])), len(figures[key]))
+
+        def spread(values):
+            return f"{min(values):.1f} to {max(values):.1f}"
+
+        rows = [
+            ["Samples deciding +/-1 mV right", *bench_cells(lambda f: right(f, "within_1mv")), ""],
+            ["Samples deciding +/-0.3 mV right", *bench_cells(lambda f: right(f, "within_0p3mv")), ""],
+            ["Gain from the input to the latch", *bench_cells(lambda f: spread(f["gain_to_latch"])), "V/V"],
+            ["Offset ahead of the latch, mean",
+             *bench_cells(lambda f: fixed(float(np.mean(f["prelatch_offset_mv"])), 3)), "mV"],
+            ["Offset ahead of the latch, sigma",
+             *bench_cells(lambda f: fixed(sigma(f["prelatch_offset_mv"]), 3)), "mV"],
+        ]
+        title = f"Offset bench of the sign-off run, {SLICER} ({runs.run})"
+        text += "\n" + list_table(title, ["Parameter", *bench_corners, "Unit"], rows)
+
+    text += "\n" + figure("residual_offset.png",
+                          f"Residual offset by chopped bisection, extracted core ({mc.run}).")
+    return text
+
+
+def plot_residual(mc, png):
+    residual = by_corner(mc, "threshold_chopped_mv")
+    plt = pyplot()
+    canvas, axes = plt.subplots(1, len(residual), figsize=PLOT_SIZE, sharey=True, squeeze=False)
+    bins = np.arange(-1.2, 1.2001, 0.05)
+    for axis, (corner, values) in zip(axes[0], residual.items()):
+        axis.hist(values, bins=bins, color="#4472c4", edgecolor="white")
+        for edge in (-1.0, 1.0):
+            axis.axvline(edge, color="#c00000", linestyle="--", linewidth=1)
+        for edge in (-0.3, 0.3):
+            axis.axvline(edge, color="#7f7f7f", linestyle=":", linewidth=1)
+        axis.set_title(f"{corner}, {len(values)} samples", fontsize=9)
+        axis.set_xlabel("Residual offset (mV)", fontsize=9)
+        axis.tick_params(labelsize=8)
+    axes[0][0].set_ylabel("Samples", fontsize=9)
+    save(canvas, png)
+
+
+# -----------------------------------------------------------------------------
+# StrongARM alone and the ranges
+# -----------------------------------------------------------------------------
+
+def strongarm_table(strongarm):
+    offsets = by_corner(strongarm, "latch_offset_mv")
+    corners = list(offsets)
+    rows = [
+        ["Samples", *(str(len(offsets[corner])) for corner in corners), ""],
+        ["Offset, mean", *(fixed(float(np.mean(offsets[corner])), 2) for corner in corners), "mV"],
+        ["Offset, sigma", *(fixed(sigma(offsets[corner]), 2) for corner in corners), "mV"],
+        ["Offset, least", *(fixed(min(offsets[corner]), 2) for corner in corners), "mV"],
+        ["Offset, greatest", *(fixed(max(offsets[corner]), 2) for corner in corners), "mV"],
+    ]
+    title = f"Offset of the StrongARM at its input, {STRONGARM_NETLIST} ({strongarm.run})"
+    return banner(["strongarm"]) + list_table(title, ["Parameter", *corners, "Unit"], rows)
+
+
+def corner_label(row):
+    """Run setting of a ranges row, with any setting of the point beyond supply and temperature."""
+    extras = []
+    for item in row["point"].split()[1:]:
+        key, _, value = item.partition("=")
+        if key == "vcm":
+            extras.append(f"input common mode {value} V")
+        elif key not in ("temp", "vdd"):
+            extras.append(item)
+    if row["set"] == "crossings":
+        extras.append("crossing")
+    return ", ".join([row["setting"], *extras])
+
+
+def ranges_tables(corners):
+    order = {name: index for index, name in enumerate(SETS)}
+    rows = sorted(corners.rows, key=lambda row: (order.get(row["set"], len(SETS)), row["_line"]))
+
+    def cell(row, key, digits):
+        return "" if row[key] == "" else fixed(corners.number(row, key), digits)
+
+    first = [[corner_label(row),
+              cell(row, "preamp.gain", 2), cell(row, "preamp.out_cm_v", 3),
+              cell(row, "preamp.ron_chop_kohm", 2), cell(row, "preamp.ron_track_kohm", 2),
+              cell(row, "preamp.settled_fraction", 3), cell(row, "preamp.vds_tail_margin_v", 3)]
+             for row in rows]
+    second = [[corner_label(row),
+               cell(row, "noise.input_uv", 1), cell(row, "phasegen.chop_gap_ns", 2),
+               cell(row, "phasegen.track_to_chop_ns", 2), cell(row, "phasegen.share_to_strobe_ns", 2),
+               cell(row, "latch_memory.shift_mv", 3), cell(row, "decode.errors", 0)]
+              for row in rows]
+    title = (f"Preamplifier and switches over the ranges and at the crossings, extracted core "
+             f"with static switch drives ({corners.run})")
+    text = banner(["corners"]) + list_table(
+        title, ["Corner", "Gain", "Output CM (V)", "Chopper (kOhm)",
+                "Track switch (kOhm)", "Settled", "Tail margin (V)"], first)
+    title = (f"Noise, phases, latch memory and decode over the ranges and at the crossings "
+             f"({corners.run}). Noise is a .noise estimate of the extracted core, the phase "
+             f"gaps come from the extracted core with the schematic phase generator, latch "
+             f"memory from the {STRONGARM_NETLIST}, and decode from the whole slicer "
+             f"({SLICER})")
+    text += "\n" + list_table(
+        title, ["Corner", "Noise (uV rms)", "Chopper gap (ns)", "Track to chop (ns)",
+                "Share to strobe (ns)", "Latch memory (mV at the latch)", "Decode errors"], second)
+    return text
+
+
+# -----------------------------------------------------------------------------
+# Test-mode run
+# -----------------------------------------------------------------------------
+
+def testmode_steps(testmode):
+    runs = {(row["corner"], row["sample"]) for row in testmode.rows}
+    if len(runs) != 1:
+        raise DatasheetError(f"{testmode.path}: {len(runs)} runs, the plot takes one")
+    steps = {}
+    for row in sorted(testmode.rows, key=lambda row: (row["phase"], int(row["step"]))):
+        decision = row["dec"]
+        if decision not in ("0", "1"):
+            raise DatasheetError(f"{testmode.path}, line {row['_line']}: dec {decision!r} is not 0 or 1")
+        steps.setdefault(row["phase"], []).append((testmode.number(row, "input_mv"), int(decision)))
+    for state, label in STATES:
+        if state not in steps:
+            raise DatasheetError(f"{testmode.path}: no bisection in {label}")
+    thresholds = {}
+    for state, label in STATES:
+        try:
+            thresholds[state] = bisection_threshold(steps[state], rising=True)
+        except MeasureError as error:
+            raise DatasheetError(f"{testmode.path}: {label}: {error}") from None
+    return runs.pop(), steps, thresholds
+
+
+def testmode_table(testmode):
+    (corner, sample), steps, thresholds = testmode_steps(testmode)
+    rows = [[label, str(len(steps[state])), f"{thresholds[state].value:.4f}",
+             f"{thresholds[state].resolution:.4f}"] for state, label in STATES]
+    offsets = phase_offsets(thresholds["0"].value, thresholds["1"].value)
+    rows += [
+        ["Residual, mean of PHASE 0 and PHASE 1", "", f"{offsets.residual:.4f}", ""],
+        ["Raw offset of PHASE 0, half the difference", "", f"{offsets.raw:.4f}", ""],
+        ["Readout against the chopped threshold", "",
+         f"{offsets.residual - thresholds['chop'].value:.4f}", ""],
+    ]
+    title = f"Thresholds of one test-mode run at {corner}, sample {sample}, {SLICER} ({testmode.run})"
+    text = banner(["testmode"]) + list_table(
+        title, ["Bisection", "Steps", "Threshold (mV)", "Resolution (mV)"], rows)
+    text += "\n" + figure("testmode_steps.png",
+                          f"Input of each bisection step of the same run, filled where DEC "
+                          f"was 1 and open where it was 0 ({testmode.run}).")
+    return text
+
+
+def plot_testmode(testmode, png):
+    (corner, sample), steps, thresholds = testmode_steps(testmode)
+    plt = pyplot()
+    canvas, axis = plt.subplots(figsize=PLOT_SIZE)
+    colours = {"0": "#4472c4", "1": "#c55a11", "chop": "#548235"}
+    for state, label in STATES:
+        numbers = np.arange(1, len(steps[state]) + 1)
+        levels = [level for level, _ in steps[state]]
+        colour = colours[state]
+        axis.plot(numbers, levels, color=colour, linewidth=1, label=label)
+        for number, (level, decision) in zip(numbers, steps[state]):
+            axis.plot(number, level, "o", color=colour, markersize=6,
+                      markerfacecolor=colour if decision else "white")
+        axis.axhline(thresholds[state].value, color=colour, linestyle="--", linewidth=0.8)
+    axis.set_xlabel("Bisection step", fontsize=9)
+    axis.set_ylabel("Input INP - INN (mV)", fontsize=9)
+    axis.set_title(f"Test mode at {corner}, sample {sample}", fontsize=9)
+    axis.tick_params(labelsize=8)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(canvas, png)
+
+
+# -----------------------------------------------------------------------------
+# Model distribution and symbol error rate
+# -----------------------------------------------------------------------------
+
+def model_table(model, mc):
+    model_values = by_corner(model, "residual_mv")
+    transistor = by_corner(mc, "threshold_chopped_mv")
+    rows = []
+    for corner, values in model_values.items():
+        sources = [("model", values)]
+        if corner in transistor:
+            sources.append(("extracted core", transistor[corner]))
+        for source, numbers in sources:
+            figures = residual_statistics(numbers)
+            rows.append([corner, source, str(figures["samples"]), fixed(figures["mean"], 3),
+                         fixed(figures["sigma"], 3), fixed(figures["worst"], 3),
+                         count_of(figures["within_1mv"], figures["samples"]),
+                         count_of(figures["within_0p3mv"], figures["samples"])])
+    title = (f"Residual offset of the real-number model ({model.run}) and of the extracted "
+             f"core ({mc.run})")
+    text = banner(["model_distribution", "mc"]) + list_table(
+        title, ["Corner", "Netlist", "Samples", "Mean (mV)", "Sigma (mV)", "Worst (mV)",
+                "Within 1 mV", "Within 0.3 mV"], rows)
+    text += "\n" + figure("model_offset.png",
+                          f"Residual offset of the model and of the extracted core, each "
+                          f"as a share of its samples ({model.run}; {mc.run}).")
+    return text
+
+
+def plot_model(model, mc, png):
+    model_values = by_corner(model, "residual_mv")
+    transistor = by_corner(mc, "threshold_chopped_mv")
+    plt = pyplot()
+    canvas, axes = plt.subplots(1, len(model_values), figsize=PLOT_SIZE, sharey=True, squeeze=False)
+    bins = np.arange(-1.2, 1.2001, 0.05)
+    for axis, (corner, values) in zip(axes[0], model_values.items()):
+        axis.hist(values, bins=bins, weights=np.full(len(values), 1 / len(values)),
+                  color="#a5a5a5", label=f"model, {len(values)}")
+        if corner in transistor:
+            samples = transistor[corner]
+            axis.hist(samples, bins=bins, weights=np.full(len(samples), 1 / len(samples)),
+                      histtype="step", color="#4472c4", linewidth=1.5,
+                      label=f"extracted, {len(samples)}")
+        for edge in (-1.0, 1.0):
+            axis.axvline(edge, color="#c00000", linestyle="--", linewidth=1)
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("Residual offset (mV)", fontsize=9)
+        axis.tick_params(labelsize=8)
+        axis.legend(fontsize=7)
+    axes[0][0].set_ylabel("Share of samples", fontsize=9)
+    save(canvas, png)
+
+
+def ser_series(ser):
+    series = {}
+    for row in ser.rows:
+        symbols = ser.number(row, "symbols")
+        errors = ser.number(row, "errors")
+        rate = ser.number(row, "ser")
+        if symbols <= 0 or not 0 <= errors <= symbols or symbols != int(symbols) or errors != int(errors):
+            raise DatasheetError(f"{ser.path}, line {row['_line']}: {errors:g} errors in "
+                                 f"{symbols:g} symbols")
+        if not math.isclose(rate, errors / symbols, rel_tol=1e-6, abs_tol=1e-12):
+            raise DatasheetError(f"{ser.path}, line {row['_line']}: ser {rate:g} is not "
+                                 f"errors / symbols ({errors / symbols:g})")
+        key = (row["corner"], ser.number(row, "offset_mv"))
+        series.setdefault(key, []).append((ser.number(row, "amplitude_mv"), symbols, errors, rate))
+    return {key: sorted(points) for key, points in series.items()}
+
+
+def ser_text(ser):
+    series = ser_series(ser)
+    text = banner(["ser"])
+    text += figure("ser.png",
+                   f"Symbol error rate of the real-number model against the input amplitude. "
+                   f"An open triangle marks a point with no error, drawn at one error in its "
+                   f"symbols ({ser.run}).")
+    corners = sorted({corner for corner, _ in series})
+    return text + f"\nThe record holds {len(ser.rows)} points at {', '.join(corners)}.\n"
+
+
+def plot_ser(ser, png):
+    series = ser_series(ser)
+    plt = pyplot()
+    canvas, axis = plt.subplots(figsize=PLOT_SIZE)
+    for index, ((corner, offset), points) in enumerate(series.items()):
+        colour = f"C{index % 10}"
+        counted = [(point[0], point[3]) for point in points if point[2]]
+        axis.plot([point[0] for point in counted], [point[1] for point in counted], color=colour,
+                  linewidth=1, label=f"{corner}, offset {offset:g} mV")
+        for amplitude, symbols, errors, rate in points:
+            if errors:
+                axis.plot(amplitude, rate, "o", color=colour, markersize=5)
+            else:
+                axis.plot(amplitude, 1 / symbols, "v", color=colour, markersize=6,
+                          markerfacecolor="white")
+    axis.set_yscale("log")
+    axis.set_xlabel("Input amplitude (mV)", fontsize=9)
+    axis.set_ylabel("Symbol error rate", fontsize=9)
+    axis.tick_params(labelsize=8)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    save(canvas, png)
+
+
+# -----------------------------------------------------------------------------
+# Area and recorded runs
+# -----------------------------------------------------------------------------
+
+def area_table(signoff):
+    rows = []
+    for row in signoff.rows:
+        if not row["note"].endswith(" check"):
+            continue
+        name = row["row"].rpartition(".")[2]
+        labels = {"area_um2": ("Area of the drawn core", 0, "um^2"),
+                  "wiring_fF": ("Wiring capacitance of the extraction", 1, "fF")}
+        if name in labels:
+            label, digits, unit = labels[name]
+            rows.append([label, fixed(signoff.number(row, "value"), digits), unit,
+                         f"extracted layout, {row['note']} of {row['configuration']}"])
+    if not any(row[0].startswith("Area") for row in rows):
+        raise DatasheetError(f"{signoff.path}: no area figure of the extracted core")
+    title = f"Area of the core from its extraction ({signoff.run})"
+    return banner(["signoff"]) + list_table(title, ["Parameter", "Value", "Unit", "Netlist"], rows)
+
+
+def runs_table(records):
+    rows = [[f"``{record.name}``", f"``{record.command}``", record.commit, f"``{record.source}``"]
+            for record in records.values()]
+    names = list(records)
+    return banner(names) + list_table("Recorded runs", ["Record", "Command", "Commit", "Source"], rows)
+
+
+# -----------------------------------------------------------------------------
+# Output
+# -----------------------------------------------------------------------------
+
+def pyplot():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt
+
+
+def save(canvas, png):
+    png = Path(png)
+    png.parent.mkdir(parents=True, exist_ok=True)
+    canvas.tight_layout()
+    canvas.savefig(png, dpi=PLOT_DPI, metadata={"Software": None})
+    pyplot().close(canvas)
+
+
+# output, records it needs, text maker, plot makers, sentence written while a record is missing
+OUTPUTS = (
+    ("runs.rst", (), None, (), None),
+    ("signoff.rst", ("signoff",), signoff_table, (), None),
+    ("characteristics.rst", ("signoff", "signoff_runs"), characteristics_table, (), None),
+    ("offset.rst", ("mc", "signoff_runs"), offset_tables,
+     (("residual_offset.png", plot_residual, ("mc",)),), None),
+    ("strongarm.rst", ("strongarm",), strongarm_table, (), None),
+    ("ranges.rst", ("corners",), ranges_tables, (), None),
+    ("testmode.rst", ("testmode",), testmode_table,
+     (("testmode_steps.png", plot_testmode, ("testmode",)),), None),
+    ("model.rst", ("model_distribution", "mc"), model_table,
+     (("model_offset.png", plot_model, ("model_distribution", "mc")),),
+     "The residual offset distribution of the real-number model is not recorded yet, "
+     "so its table and plot are not given."),
+    ("ser.rst", ("ser",), ser_text, (("ser.png", plot_ser, ("ser",)),),
+     "The symbol error rate of the real-number model is not recorded yet, so its plot "
+     "is not given."),
+    ("area.rst", ("signoff",), area_table, (), None),
+)
+
+
+def generate(records_folder, tables_folder, plots_folder):
+    """Write every table and plot that the records allow; return the missing records.
+
+    Every text is made before anything is written, so a record that does
+    not parse leaves the earlier tables and plots as they were.
+    """
+    records, missing = {}, []
+    for name, columns in COLUMNS.items():
+        try:
+            records[name] = read_record(Path(records_folder) / f"{name}.csv", columns)
+        except MissingRecord as error:
+            missing.append(str(error))
+
+    texts, plots_to_make, plots_to_drop = {}, [], []
+    for output, needs, make_text, plots, absent in OUTPUTS:
+        if make_text is None:
+            texts[output] = runs_table(records)
+        elif all(name in records for name in needs):
+            texts[output] = make_text(*(records[name] for name in needs))
+            plots_to_make += [(png, make_plot, plot_needs) for png, make_plot, plot_needs in plots]
+        else:
+            lacking = [f"doc/records/{name}.csv" for name in needs if name not in records]
+            texts[output] = (f".. Generated by dowchop.datasheet while {' and '.join(lacking)} "
+                             "was missing.\n\n" + (absent or "This table is not made, because "
+                             "its record is missing.") + "\n")
+            plots_to_drop += [png for png, _, _ in plots]
+
+    tables_folder, plots_folder = Path(tables_folder), Path(plots_folder)
+    tables_folder.mkdir(parents=True, exist_ok=True)
+    for png, make_plot, plot_needs in plots_to_make:
+        make_plot(*(records[name] for name in plot_needs), plots_folder / png)
+    for png in plots_to_drop:
+        (plots_folder / png).unlink(missing_ok=True)
+    for output, text in texts.items():
+        (tables_folder / output).write_text(text)
+    return missing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dowchop.datasheet")
+    parser.add_argument("--records", default="doc/records")
+    parser.add_argument("--tables", default="doc/datasheet")
+    parser.add_argument("--plots", default="doc/plots")
+    arguments = parser.parse_args(argv)
+    try:
+        missing = generate(arguments.records, arguments.tables, arguments.plots)
+    except DatasheetError as error:
+        print(f"dowchop.datasheet: {error}", file=sys.stderr)
+        return 1
+    for message in missing:
+        print(f"dowchop.datasheet: {message}, so its part of the datasheet is not made",
+              file=sys.stderr)
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
