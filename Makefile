@@ -17,6 +17,7 @@ include mk/python.mk
 include mk/logic.mk
 include mk/flow.mk
 include mk/model.mk
+include mk/model_logic.mk
 include mk/datasheet.mk
 
 .PHONY: all build gds typ corners mc layout testmode model logic datasheet \
@@ -90,7 +91,7 @@ testmode: build
 	signoff sim $(CONFIG) testmode --corner tt --samples 2 --seed $(SEED) -j 2 \
 	    --out $(BUILD)/testmode
 
-logic: logic-tb logic-reset
+logic: logic-tb logic-model logic-reset flow
 
 # -----------------------------------------------------------------------------
 # Checks

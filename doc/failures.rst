@@ -149,3 +149,30 @@ sim`` takes no mismatch sample count of 1 (it takes 0, or 2 or more). The
 target now runs two samples of the draw SEED (seeds 70001 and 70002 for
 SEED=7), which gave readout errors of 0.050 and 0.066 mV at tt on the
 extracted core.
+
+13. Model bench read the preamplifier before it had settled
+===========================================================
+
+The first model bench runs took the static preamplifier output 38 ns after
+each input step. With a sampling pair on it the output settles with a tail of
+about 10 ns at ss_cold, because the pole of the drawn output wires and plates
+meets the pole of the input pair's gates behind 1 kOhm and the chopper, so
+the reading fell 2 to 5% short of the final value. The model's gain came out
+at 14.4 to 14.6 at ss_cold, against 15.1 from the preamplifier bench, and the
+raw offsets of the two chopper states differed by 0.17 mV in every sample,
+which the circuit cannot do (``signoff sim`` of the model bench at every
+corner, seeds 30001 and 30002, extracted core). The bench now takes each
+static level from three samples of its tail, 10 ns apart, and extrapolates
+the exponential. On the same runs this gives a gain of 15.06 and 15.00 at
+ss_cold, and raw offsets of the two chopper states that agree within
+0.001 mV.
+
+14. Model bench window too narrow at ff_hot
+===========================================
+
+The frozen bisection of the model bench first searched +/-0.8 mV about the
+preamplifier's own offset. At ff_hot, seed 30001, the StrongARM's offset at
+the plates was 10.9 mV, 1.0 mV at the input over a gain to the latch of 9.5,
+so the latch decided one way at every step and the run failed. Both
+bisections of the bench now search +/-1.6 mV in six steps, to the same
+0.05 mV.

@@ -17,7 +17,7 @@ SEQ_GATE_PORTS := CLK=clk RST_N=rst_n TEST=test PHASE=phase DEC=dec \
                   REQA=req_a REQB=req_b REQS=req_s CHOPR=chop POLA=pol_a \
                   POLB=pol_b SYM=sym SYM_VALID=sym_valid
 
-.PHONY: cosim synth logic-tb logic-reset
+.PHONY: cosim synth logic-tb logic-reset logic-reset-run
 
 # -----------------------------------------------------------------------------
 # d_cosim library
@@ -65,6 +65,15 @@ $(SYNTH_DIR)/dowchop_seq_gates.spice: $(SYNTH_DIR)/dowchop_seq.v dowchop/gates_t
 # Icarus benches
 # -----------------------------------------------------------------------------
 
+# A run gives its figure when the simulator exits cleanly and prints the
+# figure exactly once. signoff judges the figure, so this exits 0 on a
+# figure above 0 too.
+define run_only
+	vvp -n $(1) > $(2) 2>&1; status=$$?; cat $(2); \
+	test $$status -eq 0 || { echo "$(3): simulator exit $$status"; exit 1; }; \
+	test "$$(grep -c '^$(3) = ' $(2))" -eq 1 || { echo "$(3): no single figure line"; exit 1; }
+endef
+
 # A run passes only when the simulator exits cleanly, prints its figure
 # exactly once with the value 0 and reports no FAIL line.
 define run_figure
@@ -87,3 +96,6 @@ logic-tb: $(LOGIC_DIR)/dowchop_seq_tb.vvp
 
 logic-reset: $(LOGIC_DIR)/dowchop_seq_reset_tb.vvp
 	$(call run_figure,$<,$(LOGIC_DIR)/dowchop_seq_reset_tb.log,unknown_outputs)
+
+logic-reset-run: $(LOGIC_DIR)/dowchop_seq_reset_tb.vvp
+	$(call run_only,$<,$(LOGIC_DIR)/dowchop_seq_reset_tb.log,unknown_outputs)

@@ -35,10 +35,14 @@ module dowchop_model (
   integer noise_seed;
   logic loaded = 1'b0;
 
+  logic [31:0] noise_state;
+  logic        noise_started = 1'b0;
+
+  // Lines are "name = value"; blank lines and lines starting with # are skipped.
   task automatic load_parameters(input string path);
     integer file;
-    integer count;
     integer seen;
+    string  line;
     string  name;
     real    value;
 
@@ -47,10 +51,10 @@ module dowchop_model (
     seen       = 0;
     noise_uv   = 0.0;
     noise_seed = 1;
-    forever begin
-      count = $fscanf(file, "%s = %f\n", name, value);
-      if (count == -1) break;
-      if (count != 2) $fatal(1, "dowchop_model: unreadable line in %s", path);
+    while ($fgets(line, file) != 0) begin
+      if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+      if ($sscanf(line, "%s = %f", name, value) != 2)
+        $fatal(1, "dowchop_model: unreadable line in %s: %s", path, line);
       if      (name == "gain_phase0")      begin gain_phase0      = value; seen = seen | 1;   end
       else if (name == "gain_phase1")      begin gain_phase1      = value; seen = seen | 2;   end
       else if (name == "offset_phase0_mv") begin offset_phase0_mv = value; seen = seen | 4;   end
@@ -67,7 +71,8 @@ module dowchop_model (
     if (seen != 255) $fatal(1, "dowchop_model: %s lacks a parameter (mask %0d)", path, seen);
     if (tau_ns <= 0.0 || delay_ns <= 0.0 || delay_ns >= 15.0)
       $fatal(1, "dowchop_model: tau_ns or delay_ns out of range in %s", path);
-    loaded = 1'b1;
+    noise_started = 1'b0;
+    loaded        = 1'b1;
   endtask
 
   initial begin
@@ -177,8 +182,6 @@ module dowchop_model (
   // --------------------------------------------------------------------------
 
   // xorshift and Box-Muller, so every simulator draws the same noise
-  logic [31:0] noise_state;
-  logic        noise_started = 1'b0;
 
   function automatic real uniform();
     noise_state = noise_state ^ (noise_state << 13);
