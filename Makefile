@@ -20,7 +20,7 @@ include mk/model.mk
 include mk/model_logic.mk
 include mk/datasheet.mk
 
-.PHONY: all build gds typ corners mc layout testmode model logic datasheet \
+.PHONY: all build gds typ corners mc layout testmode model logic logic-benches datasheet \
         signoff pending check stimulus
 
 all: build
@@ -91,7 +91,10 @@ testmode: build
 	signoff sim $(CONFIG) testmode --corner tt --samples 2 --seed $(SEED) -j 2 \
 	    --out $(BUILD)/testmode
 
-logic: logic-tb logic-model logic-reset flow
+logic: logic-benches flow
+
+# the sign-off run routes the sequencer itself, so make check leaves out the flow
+logic-benches: logic-tb logic-model logic-reset
 
 # -----------------------------------------------------------------------------
 # Checks
@@ -105,4 +108,4 @@ signoff: build
 	signoff run $(CORE)
 	signoff run $(CONFIG)
 
-check: python-deps build tables test logic pending signoff
+check: python-deps build tables test logic-benches datasheet pending signoff

@@ -39,7 +39,9 @@ RESIDUALS = ("residual_transistor_mv", "residual_model_mv", "offset_error_mv")
 DRAWN = ("gain_phase0", "gain_phase1", "offset_phase0_mv", "offset_phase1_mv",
          "tau_ns", "share_a", "latch_offset_mv")
 
-AMPLITUDES_MV = tuple(np.round(np.arange(0.5, 3.01, 0.25), 2))
+# finer where the worst sample's residual meets the amplitude
+AMPLITUDES_MV = tuple(np.round(np.concatenate([np.arange(0.5, 0.99, 0.05),
+                                               np.arange(1.0, 3.01, 0.25)]), 2))
 
 
 # -----------------------------------------------------------------------------

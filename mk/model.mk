@@ -6,7 +6,7 @@
 MODEL_CORNER := ss_hot
 MODEL_COMMIT ?= $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain --untracked-files=no),-modified)
 
-.PHONY: model model-mc
+.PHONY: model model-mc model-records
 
 # block parameters and both residuals of five samples at one corner
 model: build
@@ -20,5 +20,8 @@ model: build
 model-mc: build
 	signoff sim $(CONFIG) model --corner ss_cold,ss_hot --samples 40 -j $(JOBS) \
 	    --out $(BUILD)/model_mc
+	$(MAKE) --no-print-directory model-records
+
+model-records:
 	$(PYTHON) -m dowchop.model_mc records $(BUILD)/model_mc/spec/model \
 	    --commit $(MODEL_COMMIT) --command "make model-mc" --out doc/records
