@@ -332,16 +332,26 @@ analysis.
 -----------------------
 
 The residual offset of each mismatch sample is the threshold of a chopped
-bisection, and the raw offset of PHASE 0 is half the difference of the two
-frozen thresholds. PHASE 1 sees the same raw offset with the opposite sign,
-so one sigma serves both phases, while the threshold sigma of each phase also
-holds the residual. The first table below gives the distribution over the 40
-fixed-seed samples at ss_cold and ss_hot. The second gives the offset bench
-of the CI run on the same samples, which decides fixed inputs of +/-1 mV and
-+/-0.3 mV and counts a sample when both signs decide right. In the plot the
-dashed lines mark the 1 mV limit and the dotted lines 0.3 mV.
+bisection. The raw offset of PHASE 0 as the tester reads it is half the
+difference of the two frozen thresholds, which holds the raw offsets of both
+chopper states together, and the threshold sigma of each phase also holds the
+residual. The first table below gives the distribution over the 40 fixed-seed
+samples at ss_cold and ss_hot. The second gives the offset bench of the CI
+run on the same samples, which decides fixed inputs of +/-1 mV and +/-0.3 mV
+and counts a sample when both signs decide right. In the plot the dashed
+lines mark the 1 mV limit and the dotted lines 0.3 mV.
 
 .. include:: datasheet/offset.rst
+
+The raw offset of each chopper state alone is measured at the preamplifier
+by the model bench (section 6.7) on the 40 fixed-seed samples at ss_cold and
+ss_hot. It is referred to the preamplifier input, so an offset of the
+preamplifier alone gives the same value in both phases. The next table gives
+its sigma in each phase, the largest difference between the phases, and the
+sigma of the mean of the two phases, which corresponds to the raw offset
+sigma of the first table.
+
+.. include:: datasheet/offset_phases.rst
 
 6.5 StrongARM offset
 --------------------
@@ -367,18 +377,61 @@ common-mode points.
 6.7 Real-number model
 ---------------------
 
-The parameters of the real-number model, taken from block runs on the
-extracted core at each corner, and its agreement with the transistors on the
-residual offset (row ``model``) are not recorded yet, because the model
-bench is not built. The row stands pending in section 6.2.
+The real-number model describes the analog core in SystemVerilog and runs
+with the sequencer RTL. It holds the input chopper, a preamplifier with a
+gain, a raw offset for each chopper state and an output time constant, and
+the output chopper, which tracks each pair with its polarity and shares the
+charge of C_A and C_B. The StrongARM is modelled by an offset and a
+clock-to-DEC delay, and the SR latch holds its decision.
+
+The parameters of the model are measured by the model bench, one ngspice run
+of the extracted core with the schematic phase generator and the sequencer
+RTL in d_cosim for each corner and mismatch sample. With the clock held, the
+input steps to +3 mV and -3 mV in each chopper state, and the settled levels
+of the preamplifier output give the gain and raw offset of that state. The
+fraction of the settled level that C_A reaches in its track window gives the
+output time constant. A share of C_A, holding a known static level, with C_B
+gives the weight of C_A in the shared charge. Six steps in frozen PHASE 0
+give the threshold of the StrongARM at the shared plates, and the delay is
+taken from the falling clock edge to DEC. The same run then bisects the
+chopped threshold of the transistors, and the model bisects it again with
+the measured parameters. Both bisections span +/-1.6 mV in six steps, so
+they resolve 0.05 mV, and an offset error of 0 means that both thresholds
+fall in the same 0.05 mV bracket.
+
+The next table gives the mean and sigma of every block parameter over the
+samples of each corner, with the raw offsets referred to the preamplifier
+input as in section 6.4.
+
+The table after it compares the residual offset of the model with that of
+the transistors on the same samples. The CI figure of the row ``model``
+follows it, from five samples at each sign-off corner.
 
 .. include:: datasheet/model.rst
+
+For the distribution, 1000 model samples a corner are drawn from the mean
+and covariance of the measured block parameters, so the raw offsets of the
+two chopper states keep their correlation, and the delay is taken at its
+mean. The next table gives their residual offset, again by the model's
+bisection at 0.05 mV, beside the residual of the extracted core from the
+test-mode bench of section 6.4. The histogram shows both as a share of
+samples, with the 1 mV limit dashed.
+
+.. include:: datasheet/model_distribution.rst
 
 6.8 Symbol error rate
 ---------------------
 
-Runs too long for CI, such as the symbol error rate against the input
-amplitude, use the real-number model.
+The symbol error rate is counted on the real-number model, because such runs
+are too long for transistors. Decision noise is added at the input at the
+.noise estimate of the extracted core at each corner, taken from the sign-off
+record that the run names, and a pseudo-random symbol pattern is decoded at
+each amplitude from 0.5 mV to 3 mV. The rate is counted for the median and
+the worst of the 1000 model samples of each corner in section 6.7, with the
+residual offset of each sample. A point with no error is given as below one
+error in its symbols. The next table gives, for each sample, the largest
+amplitude with an error, the amplitude from which no error is counted and the
+rate at the specified 2 mV, and the plot below it shows every point.
 
 .. include:: datasheet/ser.rst
 
@@ -399,12 +452,85 @@ run.
    Drawn core, plotted by ``make layout`` (the plot was committed with commit
    97d897f).
 
+The core places three parts, each drawn from the kit's Magic device
+generators, and joins them with straight metal 2 wires. The matching drawn
+in each part is listed in the next table.
+
+.. list-table:: Matching drawn in each part of the core
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Part
+     - Matching
+   * - Input chopper
+     - Straight and crossed gates in mirrored columns about the axis, each
+       drive in a metal 3 lane across both halves
+   * - Preamplifier
+     - Input pair in one row as dummy, A, B, B, A, dummy, with six 11 um
+       fingers a device. Loads as two 33.25 um segments each, interleaved
+       with dummy segments. Tail and reference mirrors as unit devices side
+       by side
+   * - Output chopper
+     - Each sampling capacitor as two 3.5 x 3.5 um units in a
+       common-centroid column (B, A, A, B from the axis outward, mirrored
+       below) inside a ring of 22 dummy units. The P half is drawn once and
+       mirrored. A replica of the StrongARM input pair loads the A plates
+   * - StrongARM and SR latch
+     - One half drawn and mirrored about the axis, with the tail switch on
+       the axis and the strobe along it. SETN and RSTN are mirrored up to the
+       first isolation inverters, which sit beside the StrongARM
+
+Supply, ground and tail currents run in metal 1 or above with via arrays.
+The next table gives the extracted wiring capacitance of each mirrored pair
+of nets as ``make layout`` prints it.
+
+.. list-table:: Wiring capacitance of the mirrored nets, extracted layout (``make layout``)
+   :header-rows: 1
+
+   * - Nets
+     - P side (fF)
+     - N side (fF)
+     - Difference (fF)
+   * - Preamplifier outputs POUTP, POUTN
+     - 56.796
+     - 56.696
+     - +0.101
+   * - A plates AP, AN
+     - 31.190
+     - 31.196
+     - -0.006
+   * - B plates and latch inputs BP, BN
+     - 37.618
+     - 37.619
+     - -0.001
+   * - StrongARM outputs SETN, RSTN
+     - 11.915
+     - 11.655
+     - +0.260
+   * - Isolation inverter outputs SETI, RSTI
+     - 4.395
+     - 4.239
+     - +0.156
+
+The strobe couples 0.040 fF onto BP and 0.039 fF onto BN. Every sampling,
+reset and share drive couples equally onto both plates of each pair, to
+within 1 aF. The difference on POUTP is a common load of both chopper states,
+which chopping cancels.
+
 7.2 Sequencer
 -------------
 
-The area, cell count and slack of the sequencer from the kit's stock
-OpenROAD flow are not recorded yet, because the flow is not built. Its rows
-stand pending in section 6.2.
+The sequencer is synthesized, placed and routed by the kit's stock OpenROAD
+flow (OpenROAD-flow-scripts, platform sky130hd) on a die of 60 x 60 um. Its
+timing is analysed on the routed design with the wiring that the flow
+extracts, at two corners with a delay derate of 5%, early and late. The slow
+corner takes the Liberty view ss at -40 C and 1.60 V, because at 1.60 V the
+ss cells are slower cold than hot. The fast corner takes ff at -40 C and
+1.95 V, because the kit has no Liberty view at 1.98 V. The flow runs as the
+bench ``flow`` of the sign-off run, and the next table gives its figures with
+the rows that judge them.
+
+.. include:: datasheet/sequencer.rst
 
 8. Recorded runs
 ================

@@ -43,8 +43,11 @@ from the schematic or the extracted core.
      - blocks decode
      - The vote of symbol n takes captures in slots 1 to 3 of symbol n and
        slot 0 of symbol n+1. RST_N is released synchronously.
-     - ``make logic``: 0 failures in 10427 checks. The alignment sweep
-       lists +3 to +7 clocks as failing (section 2).
+     - ``make logic``: the sequencer's own testbench gives 0 failures in
+       10427 checks, and the testbench around the real-number model
+       (row logic_bench) 0 failures in 1686 checks with three parameter
+       sets, at 0, 1 and 2 clocks late. Both list 3 to 7 clocks late as
+       failing (section 2).
    * - R3
      - The sequencer draws more than the 15 uA planned.
      - costs margin
@@ -144,8 +147,14 @@ from the schematic or the extracted core.
      - blocks the model row
      - The model bench measures the block parameters on the same core
        netlist as the residual, in one ngspice run with static drives.
-     - Not built yet: the model and its bench are listed in
-       signoff/pending.
+     - Model bench (``make model-mc``, 40 samples at ss_cold and at ss_hot,
+       commit fd6e348): the raw offset of PHASE 0 from the static
+       preamplifier run and from the slicer's own thresholds differs by
+       0.074 mV sigma at ss_cold and 0.062 mV at ss_hot, against a raw
+       offset sigma of 0.82 and 0.84 mV, so both come from one draw. The
+       model agrees with the transistors within 0.15 mV in all 80 samples,
+       and the model row holds at every corner in CI (dowchop datasheet,
+       section 6.7).
    * - L2
      - SETN and RSTN ran between two leaves outside the symmetry rules. 1 fF
        more on one 65 fF output is about 0.16 mV at the input.

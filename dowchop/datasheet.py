@@ -22,6 +22,8 @@ from pathlib import Path
 import numpy as np
 
 from .measure import MeasureError, bisection_threshold, phase_offsets, worst_case
+from .model_bench import STEPS as BISECTION_STEPS, WINDOW_MV
+from .model_mc import PARAMETERS as BLOCK_PARAMETERS, RESIDUALS as BLOCK_RESIDUALS
 from .records import CORNER_FIGURES, MC_FIGURES, STRONGARM_FIGURES
 
 
@@ -47,6 +49,7 @@ COLUMNS = {
                            *(f"{bench}.{name}" for bench, names in CORNER_FIGURES.items()
                              for name in names)),
     "testmode":           ("corner", "sample", "phase", "step", "input_mv", "dec"),
+    "model_blocks":       ("corner", "sample", *BLOCK_PARAMETERS, *BLOCK_RESIDUALS),
     "model_distribution": ("corner", "sample", "residual_mv"),
     "ser":                ("corner", "amplitude_mv", "offset_mv", "symbols", "errors", "ser"),
 }
@@ -70,6 +73,11 @@ NETLISTS = {
     ("dowchop_core", "delay"):     "extracted core",
 }
 STRONGARM_NETLIST = "schematic StrongARM and SR latch with extracted wire loads"
+FLOW_NETLIST = "routed sequencer, kit cells with the wiring extracted by the flow"
+NETLISTS.update({
+    ("dowchop", "model"):       f"{SLICER}, against the real-number model",
+    ("dowchop", "logic_bench"): "sequencer RTL around the real-number model in Verilator",
+})
 
 PLOT_SIZE = (6.0, 4.0)
 PLOT_DPI = 100
@@ -162,7 +170,10 @@ def figure(png, caption):
 
 
 def fixed(value, digits):
-    return "" if value is None else f"{value:.{digits}f}"
+    if value is None:
+        return ""
+    text = f"{value:.{digits}f}"
+    return text[1:] if text.startswith("-") and float(text) == 0 else text
 
 
 def count_of(count, total):
@@ -346,7 +357,8 @@ def offset_tables(mc, runs):
         ["Residual offset within 0.3 mV", *cells(lambda corner: within(corner, "within_0p3mv")), ""],
         ["Threshold sigma, PHASE 0", *cells(lambda corner: fixed(sigma(phase0[corner]), 3)), "mV"],
         ["Threshold sigma, PHASE 1", *cells(lambda corner: fixed(sigma(phase1[corner]), 3)), "mV"],
-        ["Raw offset sigma, each phase", *cells(lambda corner: fixed(sigma(raw[corner]), 3)), "mV"],
+        ["Raw offset sigma, half the threshold difference",
+         *cells(lambda corner: fixed(sigma(raw[corner]), 3)), "mV"],
         ["Raw offset of PHASE 0, worst", *cells(lambda corner: fixed(worst_magnitude(raw[corner]), 2)), "mV"],
         ["Test-mode readout against the residual, worst",
          *cells(lambda corner: f"{readout[corner][1]:.3f} (sample {readout[corner][0]})"), "mV"],
@@ -409,6 +421,57 @@ def plot_residual(mc, png):
         axis.tick_params(labelsize=8)
     axes[0][0].set_ylabel("Samples", fontsize=9)
     save(canvas, png)
+
+
+def block_values(blocks, key):
+    """{corner: {sample: value}} of one column of the model bench record."""
+    values = {}
+    for row in blocks.rows:
+        sample = row["sample"]
+        if not sample.isdigit():
+            raise DatasheetError(f"{blocks.path}, line {row['_line']}: sample {sample!r} "
+                                 "is not a sample number")
+        if sample in values.setdefault(row["corner"], {}):
+            raise DatasheetError(f"{blocks.path}, line {row['_line']}: {row['corner']} "
+                                 f"sample {sample} is recorded twice")
+        values[row["corner"]][sample] = blocks.number(row, key)
+    return values
+
+
+def phase_offset_table(blocks):
+    phase0 = block_values(blocks, "offset_phase0_mv")
+    phase1 = block_values(blocks, "offset_phase1_mv")
+    corners = list(phase0)
+    if any(len(phase0[corner]) < 3 for corner in corners):
+        raise DatasheetError(f"{blocks.path}: fewer than three samples at a corner")
+
+    def pairs(corner):
+        return (np.array(list(phase0[corner].values())), np.array(list(phase1[corner].values())))
+
+    def difference(corner):
+        first, second = pairs(corner)
+        return fixed(float(worst_magnitude(list(first - second))), 4)
+
+    def half_sum(corner):
+        first, second = pairs(corner)
+        return fixed(sigma((first + second) / 2), 3)
+
+    rows = [
+        ["Samples", *(str(len(phase0[corner])) for corner in corners), ""],
+        ["Raw offset sigma, PHASE 0",
+         *(fixed(sigma(list(phase0[corner].values())), 3) for corner in corners), "mV"],
+        ["Raw offset sigma, PHASE 1",
+         *(fixed(sigma(list(phase1[corner].values())), 3) for corner in corners), "mV"],
+        ["Raw offset of PHASE 0, worst",
+         *(fixed(worst_magnitude(list(phase0[corner].values())), 3) for corner in corners), "mV"],
+        ["Raw offset of PHASE 1, worst",
+         *(fixed(worst_magnitude(list(phase1[corner].values())), 3) for corner in corners), "mV"],
+        ["Difference of the two phases, worst", *(difference(corner) for corner in corners), "mV"],
+        ["Sigma of the mean of the two phases", *(half_sum(corner) for corner in corners), "mV"],
+    ]
+    title = (f"Raw offset of the preamplifier in each chopper state, input-referred, from the "
+             f"model bench, {SLICER} ({blocks.run})")
+    return banner(["model_blocks"]) + list_table(title, ["Parameter", *corners, "Unit"], rows)
 
 
 # -----------------------------------------------------------------------------
@@ -546,15 +609,131 @@ def plot_testmode(testmode, png):
 
 
 # -----------------------------------------------------------------------------
-# Model distribution and symbol error rate
+# Real-number model
 # -----------------------------------------------------------------------------
 
-def model_table(model, mc):
-    model_values = by_corner(model, "residual_mv")
-    transistor = by_corner(mc, "threshold_chopped_mv")
+# column, label, unit, digits of the mean and of the sigma
+BLOCK_ROWS = (
+    ("gain_phase0",      "Preamplifier gain, PHASE 0",                   "V/V", 2, 3),
+    ("gain_phase1",      "Preamplifier gain, PHASE 1",                   "V/V", 2, 3),
+    ("offset_phase0_mv", "Raw offset, PHASE 0, input-referred",          "mV",  3, 3),
+    ("offset_phase1_mv", "Raw offset, PHASE 1, input-referred",          "mV",  3, 3),
+    ("tau_ns",           "Output time constant with a pair on it",       "ns",  2, 3),
+    ("share_a",          "Weight of C_A in the shared charge",           "",    4, 4),
+    ("latch_offset_mv",  "StrongARM threshold at the shared plates",     "mV",  2, 2),
+    ("delay_ns",         "Falling clock edge to DEC",                    "ns",  3, 3),
+)
+
+# Both bisections of the model bench end in a bracket this wide (0.05 mV),
+# so an offset error is a whole number of brackets.
+BISECTION_BRACKET_MV = 2 * WINDOW_MV / 2 ** BISECTION_STEPS
+
+# the model bench prints each residual to 0.1 uV
+PRINTED_ERROR_MV = 2e-4
+
+# limits of the residual histograms, the chopped bisection window
+HISTOGRAM_MV = WINDOW_MV
+
+
+def model_text(blocks, signoff):
+    columns = {name: block_values(blocks, name) for name in (*BLOCK_PARAMETERS, *BLOCK_RESIDUALS)}
+    samples = columns["gain_phase0"]
+    corners = list(samples)
+    for name, values in columns.items():
+        for corner in corners:
+            if values[corner].keys() != samples[corner].keys():
+                raise DatasheetError(f"{blocks.path}: {name} lacks samples at {corner}")
+
+    # offset error against the two residuals
+    errors = columns["offset_error_mv"]
+    transistor, model = columns["residual_transistor_mv"], columns["residual_model_mv"]
+    for corner in corners:
+        for sample, error in errors[corner].items():
+            difference = abs(model[corner][sample] - transistor[corner][sample])
+            if abs(error - difference) > PRINTED_ERROR_MV:
+                raise DatasheetError(f"{blocks.path}: {corner} sample {sample} has an offset error "
+                                     f"of {error:g} mV, its residuals differ by {difference:g} mV")
+
+    def values(name, corner):
+        return list(columns[name][corner].values())
+
+    # block parameters
+    header = ["Parameter"]
+    for corner in corners:
+        header += [f"{corner} mean", f"{corner} sigma"]
+    rows = [["Samples", *[cell for corner in corners for cell in (str(len(samples[corner])), "")], ""]]
+    for name, label, unit, mean_digits, sigma_digits in BLOCK_ROWS:
+        cells = []
+        for corner in corners:
+            numbers = values(name, corner)
+            cells += [fixed(float(np.mean(numbers)), mean_digits), fixed(sigma(numbers), sigma_digits)]
+        rows.append([label, *cells, unit])
+    title = f"Block parameters of the model from the model bench, {SLICER} ({blocks.run})"
+    text = banner(["model_blocks", "signoff"]) + list_table(title, [*header, "Unit"], rows)
+
+    # agreement on the residual
+    def worst_error(corner):
+        sample, worst = worst_case(columns["offset_error_mv"][corner], "larger")
+        return f"{worst:.3f} (sample {sample})"
+
+    def shared(corner):
+        numbers = values("offset_error_mv", corner)
+        return count_of(sum(error < BISECTION_BRACKET_MV / 2 for error in numbers), len(numbers))
+
+    def statistic(name, function, digits):
+        return [fixed(function(values(name, corner)), digits) for corner in corners]
+
+    rows = [
+        ["Samples", *(str(len(samples[corner])) for corner in corners), ""],
+        ["Offset error, worst", *(worst_error(corner) for corner in corners), "mV"],
+        ["Samples with both thresholds in one bracket", *(shared(corner) for corner in corners), ""],
+        ["Residual offset of the transistors, mean",
+         *statistic("residual_transistor_mv", lambda numbers: float(np.mean(numbers)), 3), "mV"],
+        ["Residual offset of the transistors, sigma",
+         *statistic("residual_transistor_mv", sigma, 3), "mV"],
+        ["Residual offset of the model, mean",
+         *statistic("residual_model_mv", lambda numbers: float(np.mean(numbers)), 3), "mV"],
+        ["Residual offset of the model, sigma", *statistic("residual_model_mv", sigma, 3), "mV"],
+    ]
+    title = (f"Residual offset by chopped bisection, transistors ({SLICER}) against the "
+             f"model on their block parameters ({blocks.run})")
+    text += "\n" + list_table(title, ["Parameter", *corners, "Unit"], rows)
+    return text + "\n" + model_row_text(signoff)
+
+
+def model_row_text(signoff):
+    group = signoff_groups(signoff).get(("dowchop", "model"))
+    if not group:
+        return (f"The sign-off run ({signoff.run}) has no row ``model``, so the CI figure of "
+                f"the model is not recorded yet.\n")
+    if group[0]["status"] == "pending":
+        return (f"The CI figure of the row ``model`` is not recorded yet. The sign-off run "
+                f"({signoff.run}) holds the row as pending, because {group[0]['note']}.\n")
+
+    corners = {}
+    for row in group:
+        corners.setdefault(row["corner"], []).append(row)
+    rows = []
+    for corner, entries in corners.items():
+        values = {index: signoff.number(row, "value") for index, row in enumerate(entries)}
+        index, worst = worst_case(values, "larger")
+        rows.append([corner, str(len(entries)), f"{worst:.3f}", place(entries[index])])
+    status = {"pass": "met", "fail": "missed"}.get(group[0]["status"], group[0]["status"])
+    title = (f"Row ``model`` of the sign-off run, {group[0]['limit']} {group[0]['unit']}, "
+             f"{status}, {NETLISTS[('dowchop', 'model')]} ({signoff.run})")
+    return list_table(title, ["Corner", "Samples", "Worst offset error (mV)", "Where"], rows)
+
+
+def model_table(model, blocks, mc):
+    if (model.commit, model.source) != (blocks.commit, blocks.source):
+        raise DatasheetError(f"{model.path} and {blocks.path} come from different runs")
+    model_values, transistor = residual_histograms(model, mc)
+    measured = block_values(blocks, "gain_phase0")
     rows = []
     for corner, values in model_values.items():
-        sources = [("model", values)]
+        if corner not in measured:
+            raise DatasheetError(f"{model.path}: {corner} has no block parameters in {blocks.path}")
+        sources = [(f"model, drawn from {len(measured[corner])} samples", values)]
         if corner in transistor:
             sources.append(("extracted core", transistor[corner]))
         for source, numbers in sources:
@@ -564,8 +743,8 @@ def model_table(model, mc):
                          count_of(figures["within_1mv"], figures["samples"]),
                          count_of(figures["within_0p3mv"], figures["samples"])])
     title = (f"Residual offset of the real-number model ({model.run}) and of the extracted "
-             f"core ({mc.run})")
-    text = banner(["model_distribution", "mc"]) + list_table(
+             f"core by the test-mode bench ({mc.run})")
+    text = banner(["model_distribution", "model_blocks", "mc"]) + list_table(
         title, ["Corner", "Netlist", "Samples", "Mean (mV)", "Sigma (mV)", "Worst (mV)",
                 "Within 1 mV", "Within 0.3 mV"], rows)
     text += "\n" + figure("model_offset.png",
@@ -574,12 +753,23 @@ def model_table(model, mc):
     return text
 
 
-def plot_model(model, mc, png):
+def residual_histograms(model, mc):
+    """Residuals of the model and of the extracted core by corner, all inside the plot."""
     model_values = by_corner(model, "residual_mv")
     transistor = by_corner(mc, "threshold_chopped_mv")
+    for record, values in ((model, model_values), (mc, transistor)):
+        for corner, numbers in values.items():
+            if max(map(abs, numbers)) >= HISTOGRAM_MV:
+                raise DatasheetError(f"{record.path}: a residual at {corner} lies outside "
+                                     f"+/-{HISTOGRAM_MV} mV, the chopped bisection window")
+    return model_values, transistor
+
+
+def plot_model(model, mc, png):
+    model_values, transistor = residual_histograms(model, mc)
     plt = pyplot()
     canvas, axes = plt.subplots(1, len(model_values), figsize=PLOT_SIZE, sharey=True, squeeze=False)
-    bins = np.arange(-1.2, 1.2001, 0.05)
+    bins = np.linspace(-HISTOGRAM_MV, HISTOGRAM_MV, round(2 * HISTOGRAM_MV / BISECTION_BRACKET_MV) + 1)
     for axis, (corner, values) in zip(axes[0], model_values.items()):
         axis.hist(values, bins=bins, weights=np.full(len(values), 1 / len(values)),
                   color="#a5a5a5", label=f"model, {len(values)}")
@@ -598,7 +788,12 @@ def plot_model(model, mc, png):
     save(canvas, png)
 
 
+# -----------------------------------------------------------------------------
+# Symbol error rate
+# -----------------------------------------------------------------------------
+
 def ser_series(ser):
+    """{(corner, offset): [(amplitude, symbols, errors, rate)]}, median before worst."""
     series = {}
     for row in ser.rows:
         symbols = ser.number(row, "symbols")
@@ -607,47 +802,166 @@ def ser_series(ser):
         if symbols <= 0 or not 0 <= errors <= symbols or symbols != int(symbols) or errors != int(errors):
             raise DatasheetError(f"{ser.path}, line {row['_line']}: {errors:g} errors in "
                                  f"{symbols:g} symbols")
-        if not math.isclose(rate, errors / symbols, rel_tol=1e-6, abs_tol=1e-12):
+        if not math.isclose(rate, errors / symbols, rel_tol=1e-5, abs_tol=1e-12):
             raise DatasheetError(f"{ser.path}, line {row['_line']}: ser {rate:g} is not "
                                  f"errors / symbols ({errors / symbols:g})")
-        key = (row["corner"], ser.number(row, "offset_mv"))
-        series.setdefault(key, []).append((ser.number(row, "amplitude_mv"), symbols, errors, rate))
-    return {key: sorted(points) for key, points in series.items()}
+        amplitude = ser.number(row, "amplitude_mv")
+        points = series.setdefault((row["corner"], ser.number(row, "offset_mv")), [])
+        if any(point[0] == amplitude for point in points):
+            raise DatasheetError(f"{ser.path}, line {row['_line']}: {row['corner']} at "
+                                 f"{amplitude:g} mV is recorded twice")
+        points.append((amplitude, int(symbols), int(errors), rate))
+
+    corners = {}
+    for corner, offset in series:
+        corners.setdefault(corner, []).append(offset)
+    ordered = {}
+    for corner, offsets in corners.items():
+        if len(offsets) != 2 or abs(offsets[0]) == abs(offsets[1]):
+            raise DatasheetError(f"{ser.path}: {corner} holds samples at "
+                                 f"{', '.join(f'{offset:g}' for offset in offsets)} mV, "
+                                 "not a median and a worst one")
+        for label, offset in zip(("median", "worst"), sorted(offsets, key=abs)):
+            ordered[(corner, offset)] = (label, sorted(series[(corner, offset)]))
+    return ordered
+
+
+# amplitude of the specified input
+SPECIFIED_MV = 2.0
+
+# horizontal spacing of the error-free points of the samples in the plot
+ZERO_SHIFT_MV = 0.015
+
+
+def rate_cell(symbols, errors, rate):
+    return f"{rate:.1e}" if errors else f"< {1 / symbols:.1e}"
 
 
 def ser_text(ser):
-    series = ser_series(ser)
-    text = banner(["ser"])
-    text += figure("ser.png",
-                   f"Symbol error rate of the real-number model against the input amplitude. "
-                   f"An open triangle marks a point with no error, drawn at one error in its "
-                   f"symbols ({ser.run}).")
-    corners = sorted({corner for corner, _ in series})
-    return text + f"\nThe record holds {len(ser.rows)} points at {', '.join(corners)}.\n"
+    rows = []
+    for (corner, offset), (label, points) in ser_series(ser).items():
+        failing = [point for point in points if point[2]]
+        last = failing[-1] if failing else None
+        free = [point[0] for point in points if not point[2] and (last is None or point[0] > last[0])]
+        specified = [point for point in points if point[0] == SPECIFIED_MV]
+        rows.append([
+            corner, label, f"{offset:+.3f}",
+            f"{last[0]:.2f} ({rate_cell(*last[1:])})" if last else "none",
+            f"{free[0]:.2f}" if free else "not reached",
+            rate_cell(*specified[0][1:]) if specified else "",
+        ])
+    title = f"Symbol error rate of the real-number model with decision noise ({ser.run})"
+    header = ["Corner", "Sample", "Residual offset (mV)", "Last error at (mV)",
+              "No error at or above (mV)", f"Rate at {SPECIFIED_MV:g} mV"]
+    text = banner(["ser"]) + list_table(title, header, rows)
+    text += "\n" + figure("ser.png",
+                          f"Symbol error rate of the real-number model against the input amplitude. "
+                          f"An open triangle marks a point with no error, drawn at one error in its "
+                          f"symbols and set a little apart from the other samples ({ser.run}).")
+    return text
 
 
 def plot_ser(ser, png):
     series = ser_series(ser)
     plt = pyplot()
     canvas, axis = plt.subplots(figsize=PLOT_SIZE)
-    for index, ((corner, offset), points) in enumerate(series.items()):
+    least = min(1 / point[1] for _, points in series.values() for point in points)
+    for index, ((corner, offset), (label, points)) in enumerate(series.items()):
         colour = f"C{index % 10}"
         counted = [(point[0], point[3]) for point in points if point[2]]
         axis.plot([point[0] for point in counted], [point[1] for point in counted], color=colour,
-                  linewidth=1, label=f"{corner}, offset {offset:g} mV")
-        for amplitude, symbols, errors, rate in points:
-            if errors:
-                axis.plot(amplitude, rate, "o", color=colour, markersize=5)
-            else:
-                axis.plot(amplitude, 1 / symbols, "v", color=colour, markersize=6,
+                  linewidth=1, marker="o", markersize=4,
+                  label=f"{corner}, {label} sample, {offset:+.3f} mV")
+
+        # Points without error share one level, so each sample's are set apart a little.
+        shift = (index - (len(series) - 1) / 2) * ZERO_SHIFT_MV
+        for amplitude, symbols, errors, _ in points:
+            if not errors:
+                axis.plot(amplitude + shift, 1 / symbols, "v", color=colour, markersize=5,
                           markerfacecolor="white")
+    axis.plot([], [], "v", color="#404040", markerfacecolor="white", label="no error, at 1 / symbols")
+    axis.axvline(SPECIFIED_MV, color="#7f7f7f", linestyle=":", linewidth=1,
+                 label=f"specified input, {SPECIFIED_MV:g} mV")
     axis.set_yscale("log")
+    axis.set_ylim(0.3 * least, 1.5)
     axis.set_xlabel("Input amplitude (mV)", fontsize=9)
     axis.set_ylabel("Symbol error rate", fontsize=9)
     axis.tick_params(labelsize=8)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=7, loc="upper right")
     axis.grid(alpha=0.3, which="both")
     save(canvas, png)
+
+
+# -----------------------------------------------------------------------------
+# Sequencer flow
+# -----------------------------------------------------------------------------
+
+# figure, label, unit, digits, row
+FLOW_FIGURES = (
+    ("cells",               "Logic cells, fill, decap and tap cells excluded", "",     0, None),
+    ("area_um2",            "Area of the logic cells",                         "um^2", 1, None),
+    ("route_violations",    "Detailed-route violations",                       "",     0, "flow_route"),
+    ("derate_pct",          "Delay derate, early and late",                    "%",    1, "flow_derate"),
+    ("setup_slack_slow_ns", "Setup slack, slow corner",                        "ns",   3, "flow_setup_slow"),
+    ("hold_slack_slow_ns",  "Hold slack, slow corner",                         "ns",   3, "flow_hold_slow"),
+    ("setup_slack_fast_ns", "Setup slack, fast corner",                        "ns",   3, "flow_setup_fast"),
+    ("hold_slack_fast_ns",  "Hold slack, fast corner",                         "ns",   3, "flow_hold_fast"),
+)
+FLOW_ROWS = tuple(row for *_, row in FLOW_FIGURES if row)
+DIE_FIGURES = ("die_width_um", "die_height_um")
+
+
+def sequencer_text(signoff, runs):
+    same_run(signoff, runs)
+    groups = signoff_groups(signoff)
+    judged = {name: groups[("dowchop", name)] for name in FLOW_ROWS if ("dowchop", name) in groups}
+    text = banner(["signoff", "signoff_runs"])
+    if not judged:
+        return text + (f"The sign-off run ({signoff.run}) has no flow rows, so the figures of "
+                       f"the sequencer's flow are not recorded yet.\n")
+    missing = [name for name in FLOW_ROWS if name not in judged]
+    if missing:
+        raise DatasheetError(f"{signoff.path}: no row {', '.join(missing)}")
+
+    flow = [row for row in runs.rows if row["configuration"] == "dowchop" and row["bench"] == "flow"]
+    pending = [group[0] for group in judged.values() if group[0]["status"] == "pending"]
+    if pending:
+        if len(pending) != len(judged) or flow:
+            raise DatasheetError(f"{signoff.path} holds some flow rows as pending, and "
+                                 f"{runs.path} does not agree")
+        reasons = " and ".join(dict.fromkeys(row["note"] for row in pending))
+        return text + (f"The figures of the sequencer's flow are not recorded yet. The sign-off "
+                       f"run ({signoff.run}) holds the flow rows as pending, because {reasons}.\n")
+
+    if len({(row["corner"], row["sample"]) for row in flow}) != 1:
+        raise DatasheetError(f"{runs.path}: expected one run of the flow bench")
+    printed = {row["figure"]: runs.number(row, "value") for row in flow}
+    lacking = [name for name, *_ in FLOW_FIGURES if name not in printed]
+    lacking += [name for name in DIE_FIGURES if name not in printed]
+    if lacking:
+        raise DatasheetError(f"{runs.path}: the flow run lacks {', '.join(lacking)}")
+
+    rows = []
+    for name, label, unit, digits, row_name in FLOW_FIGURES:
+        value = printed[name]
+        limit = status = ""
+        if row_name:
+            group = judged[row_name]
+            if len(group) != 1:
+                raise DatasheetError(f"{signoff.path}: row {row_name} has {len(group)} figures")
+            recorded = signoff.number(group[0], "value")
+            if not math.isclose(recorded, value, rel_tol=1e-4, abs_tol=1e-4):
+                raise DatasheetError(f"{signoff.path}: row {row_name} is {recorded:g}, the flow "
+                                     f"run printed {name} = {value:g}")
+            limit = f"{group[0]['limit']} {group[0]['unit']}"
+            status = {"pass": "met", "fail": "missed"}.get(group[0]["status"], group[0]["status"])
+        rows.append([label, fixed(value, digits), unit, f"``{row_name}``" if row_name else "",
+                     limit, status])
+        if name == "area_um2":
+            width, height = (printed[figure_name] for figure_name in DIE_FIGURES)
+            rows.append(["Die", f"{width:.2f} x {height:.2f}", "um", "", "", ""])
+    title = f"Sequencer after the stock OpenROAD flow on sky130hd, {FLOW_NETLIST} ({signoff.run})"
+    return text + list_table(title, ["Parameter", "Value", "Unit", "Row", "Limit", "Status"], rows)
 
 
 # -----------------------------------------------------------------------------
@@ -707,18 +1021,24 @@ OUTPUTS = (
     ("characteristics.rst", ("signoff", "signoff_runs"), characteristics_table, (), None),
     ("offset.rst", ("mc", "signoff_runs"), offset_tables,
      (("residual_offset.png", plot_residual, ("mc",)),), None),
+    ("offset_phases.rst", ("model_blocks",), phase_offset_table, (),
+     "The raw offset of each chopper state is not recorded yet, so its table is not given."),
     ("strongarm.rst", ("strongarm",), strongarm_table, (), None),
     ("ranges.rst", ("corners",), ranges_tables, (), None),
     ("testmode.rst", ("testmode",), testmode_table,
      (("testmode_steps.png", plot_testmode, ("testmode",)),), None),
-    ("model.rst", ("model_distribution", "mc"), model_table,
+    ("model.rst", ("model_blocks", "signoff"), model_text, (),
+     "The block parameters of the real-number model and its agreement with the transistors "
+     "are not recorded yet, so their tables are not given."),
+    ("model_distribution.rst", ("model_distribution", "model_blocks", "mc"), model_table,
      (("model_offset.png", plot_model, ("model_distribution", "mc")),),
      "The residual offset distribution of the real-number model is not recorded yet, "
      "so its table and plot are not given."),
     ("ser.rst", ("ser",), ser_text, (("ser.png", plot_ser, ("ser",)),),
-     "The symbol error rate of the real-number model is not recorded yet, so its plot "
-     "is not given."),
+     "The symbol error rate of the real-number model is not recorded yet, so its table "
+     "and plot are not given."),
     ("area.rst", ("signoff",), area_table, (), None),
+    ("sequencer.rst", ("signoff", "signoff_runs"), sequencer_text, (), None),
 )
 
 
@@ -744,8 +1064,9 @@ def generate(records_folder, tables_folder, plots_folder):
             plots_to_make += [(png, make_plot, plot_needs) for png, make_plot, plot_needs in plots]
         else:
             lacking = [f"doc/records/{name}.csv" for name in needs if name not in records]
+            verb = "was" if len(lacking) == 1 else "were"
             texts[output] = (f".. Generated by dowchop.datasheet while {' and '.join(lacking)} "
-                             "was missing.\n\n" + (absent or "This table is not made, because "
+                             f"{verb} missing.\n\n" + (absent or "This table is not made, because "
                              "its record is missing.") + "\n")
             plots_to_drop += [png for png, _, _ in plots]
 

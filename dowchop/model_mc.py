@@ -202,7 +202,13 @@ def records(folder, out, command, commit, count, symbols, seed, noise_record, wo
     write_record(Path(out) / "model_distribution.csv", "model_distribution", source,
                  f"{command} (seed {seed})", commit, ["corner", "sample", "residual_mv"],
                  distribution)
-    write_record(Path(out) / "ser.csv", "ser", f"{source} and {noise_record}",
+    noise_commit = next((line.split(":", 1)[1].strip() for line in
+                         Path(noise_record).read_text().splitlines()
+                         if line.startswith("# commit:")), None)
+    if not noise_commit:
+        raise MeasureError(f"{noise_record} names no commit")
+    write_record(Path(out) / "ser.csv", "ser",
+                 f"{source} and the noise row of {noise_record} (commit {noise_commit})",
                  f"{command} ({symbols} symbols a point)", commit,
                  ["corner", "amplitude_mv", "offset_mv", "symbols", "errors", "ser"], ser)
 

@@ -18,6 +18,9 @@ need_commit = $(if $($(1)),,$(error $(1) is not set: give the commit that $(2) r
 
 .PHONY: datasheet records records-mc records-corners records-testmode records-signoff
 
+# The model records (model_blocks, model_distribution, ser) are written by
+# make model-mc. A missing record leaves a sentence in place of its tables
+# and fails the target.
 datasheet:
 	$(PYTHON) -m dowchop.datasheet --records $(RECORDS) --tables doc/datasheet --plots doc/plots
 

@@ -340,3 +340,25 @@ def test_signoff_run_that_printed_nothing_fails(tmp_path):
     make_run(configuration / "spec" / "supply", "tt", run_log="Note: no figures\n")
     with pytest.raises(RecordError, match="supply/tt: the run printed no figure"):
         records.collect("signoff_runs", tmp_path, "make check", "195f1f9")
+
+
+def test_signoff_runs_record_holds_the_flow_figures(tmp_path):
+    configuration, _ = signoff_tree(tmp_path)
+    run = make_run(configuration / "spec" / "flow", "tt", run_log=None)
+    (run / "command.log").write_text(
+        "route_violations = 0\nderate_pct = 5\nsetup_slack_slow_ns = 9.0461\n"
+        "hold_slack_slow_ns = 0.6455\nsetup_slack_fast_ns = 10.093\nhold_slack_fast_ns = 0.1583\n"
+        "cells = 63\narea_um2 = 853.318\ndie_width_um = 60\ndie_height_um = 60\n")
+    _, rows = parse(records.collect("signoff_runs", tmp_path, "make check", "195f1f9")[0])
+    flow = {row["figure"]: row["value"] for row in rows if row["bench"] == "flow"}
+    assert {(row["corner"], row["sample"]) for row in rows if row["bench"] == "flow"} == {("tt", "")}
+    assert flow["cells"] == "63.0" and flow["hold_slack_fast_ns"] == "0.1583"
+    assert len(flow) == 10
+
+
+def test_flow_run_that_failed_before_its_figures_fails(tmp_path):
+    configuration, _ = signoff_tree(tmp_path)
+    run = make_run(configuration / "spec" / "flow", "tt", run_log=None)
+    (run / "command.log").write_text("flow: ORFS failed or timed out, see build/flow/flow.log\n")
+    with pytest.raises(RecordError, match="flow/tt: the run printed no figure"):
+        records.collect("signoff_runs", tmp_path, "make check", "195f1f9")
