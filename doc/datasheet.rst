@@ -399,6 +399,16 @@ the measured parameters. Both bisections span +/-1.6 mV in six steps, so
 they resolve 0.05 mV, and an offset error of 0 means that both thresholds
 fall in the same 0.05 mV bracket.
 
+The model leaves out the charge that each sampling switch injects as it
+opens and the coupling of the chopper's transitions through the open
+sampling switches. In the model bench at ss_cold, seed 30001 (``signoff sim``
+of the model bench), these put the shared plate voltage 0.5 mV above the
+model's with the chopper frozen and within 0.03 mV of it with the chopper
+running. Because the StrongARM's threshold is taken in frozen PHASE 0, this
+difference is most of the model's error in the tables below. The runs of
+``make model-mc`` were made at commit fd6e348 and their records written at
+commit b67f076. The model, its bench and the sequencer are the same in both.
+
 The next table gives the mean and sigma of every block parameter over the
 samples of each corner, with the raw offsets referred to the preamplifier
 input as in section 6.4.
