@@ -141,6 +141,19 @@ the lower latch offset. The change was not kept. The next lever is the
 settling of the drawn preamplifier outputs, whose buses run beside the tail
 bus of the input pair.
 
+The real-number model then weighed three levers on the block parameters of
+the 40 samples of ``make model-mc`` at each ss corner, with 1000 model
+samples a case (``python3 -m dowchop.model_mc whatif``, seed 1). As drawn,
+918 of 1000 samples fall within 0.3 mV at ss_hot and 961 at ss_cold. Halving
+the output time constant, which the track window cannot give without a
+smaller sampling capacitor, raises ss_hot to 944. Ten percent more
+preamplifier gain, with the slower settling of the larger load, gives 932.
+A StrongARM offset lower by a factor of 1.41 gives 970 if it costs no
+settling and 956 with the 25% longer time constant that the larger gates of
+the first attempt brought. At 956 of 1000 the chance of 38 of 40 is 0.74
+and at 970 it is 0.88, against 0.35 as drawn, so none of these levers alone
+makes the stretch row sure at ss_hot.
+
 12. make testmode refused one sample
 ====================================
 

@@ -23,6 +23,7 @@ import re
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -220,6 +221,36 @@ def summarize(values):
             f"of {len(values)} within 1 mV, {int(np.sum(np.abs(values) <= 0.3))} within 0.3 mV")
 
 
+def whatif(folder, count, seed, sigma_scales, mean_scales, workers):
+    """Model distribution with some block parameters scaled, one line a corner.
+
+    A sigma scale multiplies each drawn value's distance from the mean, a mean
+    scale multiplies the value itself.
+    """
+    runs = collect(folder)
+    with tempfile.TemporaryDirectory(prefix="dowchop_whatif_") as work:
+        for corner, samples in sorted(runs.items()):
+            sets = draw(list(samples.values()), count, seed)
+            for name, factor in sigma_scales.items():
+                mean = np.mean([getattr(parameters, name) for parameters in sets])
+                sets = [replace(parameters, **{name: mean + (getattr(parameters, name) - mean) * factor})
+                        for parameters in sets]
+            for name, factor in mean_scales.items():
+                sets = [replace(parameters, **{name: getattr(parameters, name) * factor})
+                        for parameters in sets]
+            print(f"{corner}: {summarize(residuals(work, Path.cwd(), sets, workers))}")
+
+
+def scales(items):
+    result = {}
+    for item in items or []:
+        name, equals, factor = item.partition("=")
+        if not equals or name not in PARAMETERS:
+            raise MeasureError(f"scale '{item}' is not NAME=FACTOR with a block parameter")
+        result[name] = float(factor)
+    return result
+
+
 def table(folder):
     runs = collect(folder)
     names = PARAMETERS + RESIDUALS
@@ -248,11 +279,21 @@ def main(argv=None):
     make.add_argument("--seed", type=int, default=1)
     make.add_argument("--noise", default="doc/records/signoff.csv")
     make.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    what = commands.add_parser("whatif")
+    what.add_argument("folder")
+    what.add_argument("--samples", type=int, default=1000)
+    what.add_argument("--seed", type=int, default=1)
+    what.add_argument("--sigma", action="append", help="NAME=FACTOR on the spread")
+    what.add_argument("--mean", action="append", help="NAME=FACTOR on the value")
+    what.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     arguments = parser.parse_args(argv)
 
     try:
         if arguments.action == "table":
             table(arguments.folder)
+        elif arguments.action == "whatif":
+            whatif(arguments.folder, arguments.samples, arguments.seed,
+                   scales(arguments.sigma), scales(arguments.mean), arguments.workers)
         else:
             records(arguments.folder, arguments.out, arguments.command, arguments.commit,
                     arguments.samples, arguments.symbols, arguments.seed, arguments.noise,

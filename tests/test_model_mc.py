@@ -122,3 +122,19 @@ def test_garbled_noise_value_is_refused(tmp_path):
     path.write_text(RECORD.replace("38.285", "n/a"))
     with pytest.raises(MeasureError):
         model_mc.noise_estimates(path)
+
+
+# -----------------------------------------------------------------------------
+# What-if scales
+# -----------------------------------------------------------------------------
+
+
+def test_scales_read_name_and_factor():
+    assert model_mc.scales(["tau_ns=0.5", "latch_offset_mv=0.7"]) == {
+        "tau_ns": 0.5, "latch_offset_mv": 0.7}
+
+
+@pytest.mark.parametrize("item", ["tau_ns", "noise=2", "gain_phase0=fast"])
+def test_garbled_scale_is_refused(item):
+    with pytest.raises((MeasureError, ValueError)):
+        model_mc.scales([item])
