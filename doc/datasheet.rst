@@ -414,8 +414,10 @@ samples of each corner, with the raw offsets referred to the preamplifier
 input as in section 6.4.
 
 The table after it compares the residual offset of the model with that of
-the transistors on the same samples. The CI figure of the row ``model``
-follows it, from five samples at each sign-off corner.
+the transistors on the same samples. The CI figures follow it: the row
+``model`` runs its five samples at tt, and the project's own row
+``model_corners`` holds the model to the same limit on five samples at each
+of the other sign-off corners.
 
 .. include:: datasheet/model.rst
 

@@ -59,8 +59,8 @@ from the schematic or the extracted core.
      - blocks the run time
      - Offset rows from fixed inputs at +/-1 and +/-0.3 mV. Bisection only
        in the test-mode bench, all steps in one ngspice run.
-     - Offset bench, 40 samples at ss_cold and at ss_hot. Run times are in
-       the README.
+     - Offset bench, 40 samples at ss_cold and at ss_hot. The run-minutes of
+       each bench are recorded with the CI run (dowchop, section 3).
    * - R5
      - Memory of a strong symbol in the held samples flips the weak symbol
        after it.
@@ -130,13 +130,13 @@ from the schematic or the extracted core.
      - signoff/dowchop_core.toml: zero DRC errors, an LVS match against
        spice/dowchop_core.spice and a delay of 1.61 ns on the extraction.
        Every slicer row of signoff/dowchop.toml simulates the extracted core
-       (README, section 4).
+       (dowchop datasheet, section 6.2).
    * - S2
      - A bisection on a tester takes one decision a step, so decision noise
        can move the search off by more than 0.2 mV.
      - product failure
      - The tester procedure takes the majority of at least 101 decisions at
-       each step (README, section 5).
+       each step (dowchop datasheet, section 5.1).
      - The noise bench feeds its estimate to the tester model
        (dowchop/tester.py), and the project's row tester_readout holds the
        worst readout error of 2000 trials under 0.3 mV at every corner:
@@ -162,7 +162,7 @@ from the schematic or the extracted core.
      - The first isolation inverters are drawn beside the StrongARM,
        mirrored about its axis, and SETN and RSTN are mirrored up to them.
      - ``make layout`` prints the extracted wiring capacitance of each
-       mirrored pair (README, section 4). SETN/RSTN differ by 0.26 fF, the
+       mirrored pair (dowchop datasheet, section 7.1). SETN/RSTN differ by 0.26 fF, the
        preamplifier outputs by 0.10 fF, the A and B plates by 0.006 fF
        and 0.001 fF, and the strobe couples 0.040 and 0.039 fF onto BP and
        BN. The offset rows run on the extraction.
@@ -184,7 +184,7 @@ from the schematic or the extracted core.
        net name.
      - Noise row on the extracted core at every corner: 38.3 to 58.4 uV rms,
        with six resistor bodies (two loads of two segments, two dummies)
-       summed (CI run, README section 4).
+       summed (CI run, dowchop datasheet, section 6.3).
    * - N1
      - The first cut's SR latch was a NOR latch behind inverters, where the
        specification names a NAND SR latch.
@@ -205,9 +205,10 @@ from the schematic or the extracted core.
        supply bench, and a largest step of 400 ps, which moved the held
        latch input of the offset runs by less than 0.2 uV and the delay at
        ss_cold by 0.008 ns against 100 ps.
-     - The README records the run-minutes of each bench. The whole
-       ``.ci/run`` on a clean clone took 8.1 minutes and 48 CPU-minutes on
-       8 cores with the extracted core.
+     - The run-minutes of each bench are recorded with the CI run (dowchop,
+       section 3). The whole ``.ci/run`` on a clean clone of commit 049c61b
+       took 10.6 minutes on 8 cores with the extracted core, the model
+       bench at every corner and the sequencer's flow in it.
 
 2. Decode alignment
 ===================
@@ -216,4 +217,5 @@ The sequencer's testbench moves the input pattern late by 0 to 7 clocks
 against the slot counter. With a vote window of four decisions and no timing
 recovery, alignments of 0 to 2 clocks decode without error and 3 to 7 clocks
 do not. The receiver must start its symbols on the third rising CLK edge
-after RST_N rises, within two clocks late, as the README states.
+after RST_N rises, within two clocks late, as the datasheet states
+(dowchop datasheet, section 4.2).

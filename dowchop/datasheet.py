@@ -76,6 +76,7 @@ STRONGARM_NETLIST = "schematic StrongARM and SR latch with extracted wire loads"
 FLOW_NETLIST = "routed sequencer, kit cells with the wiring extracted by the flow"
 NETLISTS.update({
     ("dowchop", "model"):       f"{SLICER}, against the real-number model",
+    ("dowchop", "model_corners"): f"{SLICER}, against the real-number model",
     ("dowchop", "logic_bench"): "sequencer RTL around the real-number model in Verilator",
 })
 
@@ -702,7 +703,8 @@ def model_text(blocks, signoff):
 
 
 def model_row_text(signoff):
-    group = signoff_groups(signoff).get(("dowchop", "model"))
+    groups = signoff_groups(signoff)
+    group = groups.get(("dowchop", "model"))
     if not group:
         return (f"The sign-off run ({signoff.run}) has no row ``model``, so the CI figure of "
                 f"the model is not recorded yet.\n")
@@ -710,18 +712,27 @@ def model_row_text(signoff):
         return (f"The CI figure of the row ``model`` is not recorded yet. The sign-off run "
                 f"({signoff.run}) holds the row as pending, because {group[0]['note']}.\n")
 
-    corners = {}
-    for row in group:
-        corners.setdefault(row["corner"], []).append(row)
+    # the locked row runs at tt; the project's own row model_corners at the others
+    entries_by_row = [("model", group)]
+    if ("dowchop", "model_corners") in groups:
+        entries_by_row.append(("model_corners", groups[("dowchop", "model_corners")]))
     rows = []
-    for corner, entries in corners.items():
-        values = {index: signoff.number(row, "value") for index, row in enumerate(entries)}
-        index, worst = worst_case(values, "larger")
-        rows.append([corner, str(len(entries)), f"{worst:.3f}", place(entries[index])])
-    status = {"pass": "met", "fail": "missed"}.get(group[0]["status"], group[0]["status"])
-    title = (f"Row ``model`` of the sign-off run, {group[0]['limit']} {group[0]['unit']}, "
-             f"{status}, {NETLISTS[('dowchop', 'model')]} ({signoff.run})")
-    return list_table(title, ["Corner", "Samples", "Worst offset error (mV)", "Where"], rows)
+    for name, entries_of_row in entries_by_row:
+        corners = {}
+        for row in entries_of_row:
+            corners.setdefault(row["corner"], []).append(row)
+        for corner, entries in corners.items():
+            values = {index: signoff.number(row, "value") for index, row in enumerate(entries)}
+            index, worst = worst_case(values, "larger")
+            status = {"pass": "met", "fail": "missed"}.get(entries[index]["status"],
+                                                          entries[index]["status"])
+            rows.append([f"``{name}``", corner, str(len(entries)), f"{worst:.3f}",
+                         place(entries[index]), status])
+    title = (f"Rows ``model`` and ``model_corners`` of the sign-off run, "
+             f"{group[0]['limit']} {group[0]['unit']}, {NETLISTS[('dowchop', 'model')]} "
+             f"({signoff.run})")
+    return list_table(title, ["Row", "Corner", "Samples", "Worst offset error (mV)", "Where",
+                              "Status"], rows)
 
 
 def model_table(model, blocks, mc):

@@ -216,17 +216,18 @@ def test_model_row_is_pending_until_a_ci_run_holds_it(folders):
 
 def test_model_row_of_a_ci_run_gives_the_worst_at_each_corner(folders):
     signoff = folders[0] / "signoff.csv"
-    judged = "".join(f"dowchop,model,{corner},{sample},{value},mV,schematic,pass,at most 0.3,\n"
-                     for corner, sample, value in (("tt", 1, 0.0), ("tt", 2, 0.05),
-                                                   ("ss_hot", 1, 0.1), ("ss_hot", 2, 0.0)))
+    judged = "".join(f"dowchop,{row},{corner},{sample},{value},mV,schematic,pass,at most 0.3,\n"
+                     for row, corner, sample, value in (
+                         ("model", "tt", 1, 0.0), ("model", "tt", 2, 0.05),
+                         ("model_corners", "ss_hot", 1, 0.1), ("model_corners", "ss_hot", 2, 0.0)))
     signoff.write_text(signoff.read_text().replace(
         "dowchop,model,,,,,,pending,,the model is not built\n", judged))
     generate(folders)
     text = (folders[1] / "model.rst").read_text()
     rows = table_rows(text.split(".. list-table::")[3])
-    assert rows["tt"] == ["2", "0.050", "tt sample 2"]
-    assert rows["ss_hot"] == ["2", "0.100", "ss_hot sample 1"]
-    assert "Row ``model`` of the sign-off run, at most 0.3 mV, met" in text
+    assert rows["``model``"] == ["tt", "2", "0.050", "tt sample 2", "met"]
+    assert rows["``model_corners``"] == ["ss_hot", "2", "0.100", "ss_hot sample 1", "met"]
+    assert "Rows ``model`` and ``model_corners`` of the sign-off run, at most 0.3 mV" in text
     assert "not recorded yet" not in text
 
 
