@@ -32,20 +32,26 @@ def read_figures(path):
     return figures
 
 
-def collect(folder):
-    """{corner: {sample: figures}} of every run folder under folder."""
+def collect(folder, log_name="post.log", required=("threshold_chopped_mv", "raw_mv")):
+    """{corner: {sample: figures}} of every run folder under folder.
+
+    Each run must hold log_name with every required figure in it.
+    """
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise MeasureError(f"{folder} is not a folder")
     runs = {}
-    for run in sorted(Path(folder).iterdir()):
+    for run in sorted(folder.iterdir()):
         match = RUN.match(run.name)
         if not match or not run.is_dir():
             continue
-        log = run / "post.log"
+        log = run / log_name
         if not log.exists():
-            raise MeasureError(f"{run.name}: no post.log, so the run did not finish")
+            raise MeasureError(f"{run.name}: no {log_name}, so the run did not finish")
         figures = read_figures(log)
-        for name in ("threshold_chopped_mv", "raw_mv"):
-            if name not in figures:
-                raise MeasureError(f"{run.name}: post.log lacks {name}")
+        missing = [name for name in required if name not in figures]
+        if missing:
+            raise MeasureError(f"{run.name}: {log_name} lacks {', '.join(missing)}")
         runs.setdefault(match["corner"], {})[int(match["sample"])] = figures
     if not runs:
         raise MeasureError(f"{folder} holds no sample runs")

@@ -19,7 +19,6 @@ from __future__ import annotations
 import argparse
 import csv
 import os
-import re
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -28,11 +27,10 @@ from pathlib import Path
 
 import numpy as np
 
-from .distribution import read_figures
+from . import distribution
 from .measure import MeasureError
 from .model_bench import BlockParameters, compile_model, read_bisections, simulate
 
-RUN = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
 PARAMETERS = tuple(BlockParameters.__dataclass_fields__)
 RESIDUALS = ("residual_transistor_mv", "residual_model_mv", "offset_error_mv")
 
@@ -51,25 +49,7 @@ AMPLITUDES_MV = tuple(np.round(np.concatenate([np.arange(0.5, 0.99, 0.05),
 
 def collect(folder):
     """{corner: {sample: figures}} of the model bench runs under folder."""
-    runs = {}
-    folder = Path(folder)
-    if not folder.is_dir():
-        raise MeasureError(f"{folder} is not a folder")
-    for run in sorted(folder.iterdir()):
-        match = RUN.match(run.name)
-        if not match or not run.is_dir():
-            continue
-        log = run / "command.log"
-        if not log.exists():
-            raise MeasureError(f"{run.name}: no command.log, so the run did not finish")
-        figures = read_figures(log)
-        missing = [name for name in PARAMETERS + RESIDUALS if name not in figures]
-        if missing:
-            raise MeasureError(f"{run.name}: command.log lacks {', '.join(missing)}")
-        runs.setdefault(match["corner"], {})[int(match["sample"])] = figures
-    if not runs:
-        raise MeasureError(f"{folder} holds no model bench runs")
-    return runs
+    return distribution.collect(folder, "command.log", PARAMETERS + RESIDUALS)
 
 
 def draw(samples, count, seed):

@@ -142,30 +142,27 @@ module dowchop_model (
   real  shared_mv  = 0.0;
   real  shared_slope = 0.0;
 
-  function automatic real settle(input real from_ns);
-    return $exp(-($realtime - from_ns) / tau_ns);
+  // a value that settles toward target from time since_ns up to now
+  function automatic real toward(input real value, input real target, input real since_ns);
+    return target + (value - target) * $exp(-($realtime - since_ns) / tau_ns);
   endfunction
 
   task automatic advance_a();
-    real remain;
     real sign;
     if (track_a && $realtime > since_a) begin
       sign       = pol_a ? -1.0 : 1.0;
-      remain     = settle(since_a);
-      plate_a_mv = sign * preamp_out_mv() + (plate_a_mv - sign * preamp_out_mv()) * remain;
-      slope_a    = sign * preamp_gain()   + (slope_a    - sign * preamp_gain())   * remain;
+      plate_a_mv = toward(plate_a_mv, sign * preamp_out_mv(), since_a);
+      slope_a    = toward(slope_a,    sign * preamp_gain(),   since_a);
       since_a    = $realtime;
     end
   endtask
 
   task automatic advance_b();
-    real remain;
     real sign;
     if (track_b && $realtime > since_b) begin
       sign       = pol_b ? -1.0 : 1.0;
-      remain     = settle(since_b);
-      plate_b_mv = sign * preamp_out_mv() + (plate_b_mv - sign * preamp_out_mv()) * remain;
-      slope_b    = sign * preamp_gain()   + (slope_b    - sign * preamp_gain())   * remain;
+      plate_b_mv = toward(plate_b_mv, sign * preamp_out_mv(), since_b);
+      slope_b    = toward(slope_b,    sign * preamp_gain(),   since_b);
       since_b    = $realtime;
     end
   endtask

@@ -3,25 +3,13 @@
 # Flow report parsing against written report snippets
 # =============================================================================
 
-from pathlib import Path
 
 import pytest
 
 from dowchop import flow_report
 from dowchop.flow_report import FlowReportError, corner_figures, derate_pct, route_violations
 
-CASES = Path(__file__).parent / "cases"
-
-
-def read_expect(name):
-    expect = {}
-    for line in (CASES / name).read_text().splitlines():
-        if line.startswith("# expect "):
-            for item in line[len("# expect "):].split():
-                key, _, value = item.partition("=")
-                expect[key] = value
-    assert expect, f"{name} has no expectation"
-    return expect
+from tests.casefiles import CASES, read_expect
 
 
 def case(name):

@@ -4,7 +4,6 @@
 # =============================================================================
 
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -22,18 +21,7 @@ from dowchop.measure import (
     worst_case,
 )
 
-CASES = Path(__file__).parent / "cases"
-
-
-def read_expect(name):
-    expect = {}
-    for line in (CASES / name).read_text().splitlines():
-        if line.startswith("# expect "):
-            for item in line[len("# expect "):].split():
-                key, _, value = item.partition("=")
-                expect[key] = value
-    assert expect, f"{name} has no expectation"
-    return expect
+from tests.casefiles import CASES, read_expect
 
 
 def read_case(name):
