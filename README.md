@@ -198,5 +198,6 @@ commit 049c61b, with an empty HOME, took 10.6 minutes of wall time on 8
 cores, builds, tables and tests included. Its last lines were SIGNOFF PASS
 for signoff/dowchop_core.toml and for signoff/dowchop.toml, which gave the
 figures above. A second clean-clone run on commit 9ac98cb, which only
-shares code between modules, gave every figure the same in 10.9 minutes. `make corners` takes about 6 minutes, `make mc` about 21
-minutes and `make model-mc` about 20 minutes on 8 cores.
+shares code between modules, gave every figure the same in 10.9 minutes.
+`make corners` takes about 6 minutes, `make mc` about 21 minutes and
+`make model-mc` about 20 minutes on 8 cores.
