@@ -83,10 +83,14 @@ def parameter_lines(parameters, noise_uv=0.0, noise_seed=1):
 # Model runs
 # -----------------------------------------------------------------------------
 
-def residuals(folder, root, sets, workers):
-    """Chopped residual of each parameter set, by the model bench's own bisection."""
-    program = compile_model(folder, root, "benches/dowchop_model_bench.sv", "model_bench.vvp")
+def compile_benches(folder, root):
+    """(bisection program, error count program) of the model, compiled once."""
+    return (compile_model(folder, root, "benches/dowchop_model_bench.sv", "model_bench.vvp"),
+            compile_model(folder, root, "benches/dowchop_ser_bench.sv", "ser_bench.vvp"))
 
+
+def residuals(folder, program, sets, workers):
+    """Chopped residual of each parameter set, by the model bench's own bisection."""
     def one(index):
         parameters = sets[index]
         center = -parameters.offset_phase0_mv
@@ -98,20 +102,16 @@ def residuals(folder, root, sets, workers):
         return list(pool.map(one, range(len(sets))))
 
 
-def error_rate(folder, root, parameters, noise_uv, amplitudes, symbols, workers):
+def error_rate(folder, program, parameters, noise_uv, amplitudes, symbols, workers):
     """[(amplitude, errors)] of the model with decision noise, one run an amplitude."""
-    program = compile_model(folder, root, "benches/dowchop_ser_bench.sv", "ser_bench.vvp")
 
     def one(index):
-        text = simulate(folder, program, parameter_lines(parameters, noise_uv, 1000 + index),
-                        [f"+amplitude_mv={amplitudes[index]:.6g}", f"+symbols={symbols}",
-                         f"+pattern_seed={7 + index}"], f"ser_{index}.log")
-        figures = {}
-        for line in text.splitlines():
-            name, equals, value = line.partition(" = ")
-            if equals:
-                figures[name.strip()] = value.strip()
-        if figures.get("symbols") != str(symbols) or "errors" not in figures:
+        log = f"ser_{index}.log"
+        simulate(folder, program, parameter_lines(parameters, noise_uv, 1000 + index),
+                 [f"+amplitude_mv={amplitudes[index]:.6g}", f"+symbols={symbols}",
+                  f"+pattern_seed={7 + index}"], log)
+        figures = distribution.read_figures(Path(folder) / log)
+        if figures.get("symbols") != symbols or "errors" not in figures:
             raise MeasureError(f"the error count run at {amplitudes[index]} mV gave no count")
         return amplitudes[index], int(figures["errors"])
 
@@ -151,17 +151,18 @@ def records(folder, out, command, commit, count, symbols, seed, noise_record, wo
     runs = collect(folder)
     root = Path.cwd()
     noise = noise_estimates(noise_record)
-    blocks, distribution, ser = [], [], []
+    blocks, residual_rows, ser = [], [], []
 
     with tempfile.TemporaryDirectory(prefix="dowchop_model_") as work:
+        bisection, counting = compile_benches(work, root)
         for corner, samples in sorted(runs.items()):
             for sample, figures in sorted(samples.items()):
                 blocks.append([corner, sample] + [f"{figures[name]:.6g}" for name in
                                                   PARAMETERS + RESIDUALS])
 
             sets = draw(list(samples.values()), count, seed)
-            values = residuals(work, root, sets, workers)
-            distribution += [[corner, index + 1, f"{value:.4f}"] for index, value in enumerate(values)]
+            values = residuals(work, bisection, sets, workers)
+            residual_rows += [[corner, index + 1, f"{value:.4f}"] for index, value in enumerate(values)]
             summary = summarize(values)
             print(f"{corner}: {summary}")
 
@@ -170,7 +171,7 @@ def records(folder, out, command, commit, count, symbols, seed, noise_record, wo
                 raise MeasureError(f"the sign-off record has no noise estimate at {corner}")
             order = np.argsort(np.abs(values))
             for label, index in (("median", order[len(order) // 2]), ("worst", order[-1])):
-                for amplitude, errors in error_rate(work, root, sets[index], noise[corner],
+                for amplitude, errors in error_rate(work, counting, sets[index], noise[corner],
                                                     AMPLITUDES_MV, symbols, workers):
                     ser.append([corner, f"{amplitude:.2f}", f"{values[index]:.4f}", symbols,
                                 errors, f"{errors / symbols:.6g}"])
@@ -182,7 +183,7 @@ def records(folder, out, command, commit, count, symbols, seed, noise_record, wo
                  ["corner", "sample", *PARAMETERS, *RESIDUALS], blocks)
     write_record(Path(out) / "model_distribution.csv", "model_distribution", source,
                  f"{command} (seed {seed})", commit, ["corner", "sample", "residual_mv"],
-                 distribution)
+                 residual_rows)
     noise_commit = next((line.split(":", 1)[1].strip() for line in
                          Path(noise_record).read_text().splitlines()
                          if line.startswith("# commit:")), None)
@@ -209,6 +210,7 @@ def whatif(folder, count, seed, sigma_scales, mean_scales, workers):
     """
     runs = collect(folder)
     with tempfile.TemporaryDirectory(prefix="dowchop_whatif_") as work:
+        bisection, _ = compile_benches(work, Path.cwd())
         for corner, samples in sorted(runs.items()):
             sets = draw(list(samples.values()), count, seed)
             for name, factor in sigma_scales.items():
@@ -218,7 +220,7 @@ def whatif(folder, count, seed, sigma_scales, mean_scales, workers):
             for name, factor in mean_scales.items():
                 sets = [replace(parameters, **{name: getattr(parameters, name) * factor})
                         for parameters in sets]
-            print(f"{corner}: {summarize(residuals(work, Path.cwd(), sets, workers))}")
+            print(f"{corner}: {summarize(residuals(work, bisection, sets, workers))}")
 
 
 def scales(items):
