@@ -197,7 +197,8 @@ about as long as the 80 offset runs. The whole `.ci/run` on a clean clone of
 commit 049c61b, with an empty HOME, took 10.6 minutes of wall time on 8
 cores, builds, tables and tests included. Its last lines were SIGNOFF PASS
 for signoff/dowchop_core.toml and for signoff/dowchop.toml, which gave the
-figures above. A second clean-clone run on commit 9ac98cb, which only
-shares code between modules, gave every figure the same in 10.9 minutes.
+figures above. Later clean-clone runs on commits 9ac98cb and 70fc02a, which
+only share code between modules, gave every figure the same in 10.9 and
+11.0 minutes.
 `make corners` takes about 6 minutes, `make mc` about 21 minutes and
 `make model-mc` about 20 minutes on 8 cores.
