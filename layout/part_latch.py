@@ -27,6 +27,7 @@ STROBE_X    = 14.8    # met3 strobe spine, run over the full height
 # crossing of the outputs onto the opposite gates
 GATE_STUB   = 7.9
 OUTPUT_STUB = 8.895
+BALANCE     = 1.4       # metal-3 strap on RSTN beside the crossing
 
 # SR latch columns and rows
 LOGIC_X     = 19.7
@@ -412,6 +413,13 @@ def draw(lib):
     via(cell, MET2, MET3, GATE_STUB, AXIS - 0.6)
     wire(cell, MET2, [(GATE_STUB, AXIS + 0.5), (GATE_STUB, AXIS), (OUTPUT_STUB, AXIS),
                       (OUTPUT_STUB, AXIS - 0.5)], 0.3)
+
+    # The crossing puts SETN on metal 3 and RSTN on metal 2, which left SETN
+    # 0.26 fF heavier (about 0.6 mV of latch offset; dowchop design faults, entry 15). A
+    # metal-3 strap on RSTN under the VDD strap balances the two outputs; its
+    # length is set on the extraction, within 0.01 fF.
+    rect(cell, MET3, OUTPUT_STUB - 0.2, AXIS - 0.5 - BALANCE, OUTPUT_STUB + 0.2, AXIS - 0.5)
+    via(cell, MET2, MET3, OUTPUT_STUB, AXIS - 0.85)
 
     draw_logic(cell, lib, width)
 

@@ -50,6 +50,7 @@ ARRAY_X   = 37.9
 RIGHT_X   = 54.6
 
 UNIT      = 3.5
+TRIM      = 1.8       # A-plate trim capacitor, set on the extraction (outchop schematic)
 UNIT_W    = 5.36
 ROWS_UP   = [32.7, 37.1, 41.8, 46.2, 50.9]
 TRACK_BP  = 30.35
@@ -288,9 +289,13 @@ def draw_array(lib, cell):
     rows = ROWS_UP[::-1] + [HEIGHT - y for y in ROWS_UP]
     rows.sort()
     active = set(ROWS_UP[:4]) | {HEIGHT - y for y in ROWS_UP[:4]}
+    trims = {ROWS_UP[2], HEIGHT - ROWS_UP[2]}
     for column in range(3):
         x = ARRAY_X + UNIT_W / 2 + column * UNIT_W
         for y in rows:
+            if column == 0 and y in trims:
+                draw_trim(lib, cell, x, y)
+                continue
             cell.add(gdstk.Reference(unit, (x, y)))
             if column != 1 or y not in active:
                 rect(cell, MET4, x + 0.8, y - 0.3, x + 2.2, y + 0.3)
@@ -299,6 +304,17 @@ def draw_array(lib, cell):
     top = ROWS_UP[-1] + 1.95
     rect(cell, MET3, ARRAY_X, 0.3, ARRAY_X + 3 * UNIT_W, top)
     via(cell, MET1, MET3, ARRAY_X + 1.5 * UNIT_W, 1.0, 3 * UNIT_W - 1.0, 1.2)
+
+
+def draw_trim(lib, cell, x, y):
+    """Trim capacitor of an A plate in the dummy slot beside its unit.
+
+    Turned, so that its top plate faces the A unit in the next column and
+    joins that unit's top plate in metal 4.
+    """
+    trim = device(lib, "cap_mim_m3_1", w=TRIM, l=TRIM)
+    cell.add(gdstk.Reference(trim, (x, y), rotation=math.pi))
+    rect(cell, MET4, x + 1.0, y - 0.3, x + UNIT_W - 2.0, y + 0.3)
 
 
 # -----------------------------------------------------------------------------
