@@ -18,8 +18,12 @@ from kit import AXIS, HEIGHT, MCON, MET1, MET2, MET3, MET4, cuts, device, label,
 WIDTH = 55.8
 
 # band buses on met3, P side (the N side is the mirror image)
-BUS_BP  = 31.4
-BUS_AP  = 32.2
+# A grounded shield runs between the B and A plate buses: side by side they
+# coupled 5 fF, through which pair B's track moved the held pair A by 3.7%
+# of its swing and let 4% of the preamplifier offset through the share.
+BUS_BP  = 30.85
+SHIELD  = 31.5
+BUS_AP  = 32.15
 BUS_INP = 33.0
 BUS_INN = 33.8
 BUS_W   = 0.4
@@ -50,7 +54,7 @@ ARRAY_X   = 37.9
 RIGHT_X   = 54.6
 
 UNIT      = 3.5
-TRIM      = 1.8       # A-plate trim capacitor, set on the extraction (outchop schematic)
+TRIM      = 1.9       # A-plate trim capacitor, set on the extraction (outchop schematic)
 UNIT_W    = 5.36
 ROWS_UP   = [32.7, 37.1, 41.8, 46.2, 50.9]
 TRACK_BP  = 30.35
@@ -96,7 +100,7 @@ RESETS = [
 
 def bus_via(cell, x, y):
     """met2 stub onto a 0.4 um met3 bus without spilling onto its neighbours."""
-    via(cell, MET2, MET3, x, y, 0.45, 0.0)
+    via(cell, MET2, MET3, x, y, 0.62, 0.0)
 
 
 # -----------------------------------------------------------------------------
@@ -199,13 +203,17 @@ def draw_buses(half):
     rect(half, MET3, 4.0, BUS_AP - BUS_W / 2, AP_DROP + 0.15, BUS_AP + BUS_W / 2)
     rect(half, MET3, 4.0, BUS_BP - BUS_W / 2, BP_DROP + 0.4, BUS_BP + BUS_W / 2)
 
+    # shield between the plate buses, grounded on the VSS strap
+    rect(half, MET3, 0.6, SHIELD - 0.15, AP_DROP + 0.15, SHIELD + 0.15)
+    via(half, MET1, MET3, sum(VSS_STRAP) / 2, SHIELD)
+
     # input pin
     rect(half, MET2, 0.0, BUS_INP - 0.2, 1.6, BUS_INP + 0.2)
     bus_via(half, 1.4, BUS_INP)
 
     # BP down to its centre track
     via(half, MET3, MET4, BP_DROP, BUS_BP, 0.8, 0.0)
-    rect(half, MET4, BP_DROP - 0.15, TRACK_BP - 0.15, BP_DROP + 0.15, BUS_BP)
+    rect(half, MET4, BP_DROP - 0.4, TRACK_BP - 0.15, BP_DROP + 0.4, BUS_BP)
     rect(half, MET4, BP_DROP - 0.15, TRACK_BP - 0.15, RIGHT_X + 0.15, TRACK_BP + 0.15)
 
     # AP up to its track

@@ -77,9 +77,7 @@ endef
 # A run passes only when the simulator exits cleanly, prints its figure
 # exactly once with the value 0 and reports no FAIL line.
 define run_figure
-	vvp -n $(1) > $(2) 2>&1; status=$$?; cat $(2); \
-	test $$status -eq 0 || { echo "$(3): simulator exit $$status"; exit 1; }; \
-	test "$$(grep -c '^$(3) = ' $(2))" -eq 1 || { echo "$(3): no single figure line"; exit 1; }; \
+	$(call run_only,$(1),$(2),$(3)); \
 	! grep -q '^FAIL' $(2) && grep -q '^$(3) = 0$$' $(2)
 endef
 

@@ -65,8 +65,8 @@ XCBN2 BN VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 * (their route to the latch and the latch's wiring), so the share weighed pair
 * B 0.51 and pair A 0.47 at ss hot and let 5% of the preamplifier offset
 * through. 1.8 x 1.8 um is about 10 fF at cap high and brings both to 0.489.
-XCTP AP VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
-XCTN AN VSS sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+XCTP AP VSS sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
+XCTN AN VSS sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 
 * latch-load replica on pair A
 * StrongARM input pair in its reset state (drains at VDD, tail off), so
