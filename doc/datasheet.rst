@@ -405,9 +405,11 @@ sampling switches. In the model bench at ss_cold, seed 30001 (``signoff sim``
 of the model bench), these put the shared plate voltage 0.5 mV above the
 model's with the chopper frozen and within 0.03 mV of it with the chopper
 running. Because the StrongARM's threshold is taken in frozen PHASE 0, this
-difference is most of the model's error in the tables below. The runs of
-``make model-mc`` were made at commit fd6e348 and their records written at
-commit b67f076. The model, its bench and the sequencer are the same in both.
+difference is most of the model's error in the tables below. It also leaves
+out the 2.55 fF between each A and B plate, through which the held pair A
+follows pair B's track by about 2% (dowchop design faults, section 16).
+The runs of ``make model-mc`` and their records were made at commit
+96a7be1.
 
 The next table gives the mean and sigma of every block parameter over the
 samples of each corner, with the raw offsets referred to the preamplifier
@@ -485,12 +487,18 @@ in each part is listed in the next table.
    * - Output chopper
      - Each sampling capacitor as two 3.5 x 3.5 um units in a
        common-centroid column (B, A, A, B from the axis outward, mirrored
-       below) inside a ring of 22 dummy units. The P half is drawn once and
-       mirrored. A replica of the StrongARM input pair loads the A plates
+       below) inside a ring of dummy units. The P half is drawn once and
+       mirrored. A replica of the StrongARM input pair loads the A plates,
+       and a 1.9 x 1.9 um trim capacitor on each A plate, in the dummy slot
+       beside its unit, makes up the B plates' longer route to the latch,
+       so that both pairs weigh the same in the share. A grounded metal-3
+       shield runs between the A and B plate buses
    * - StrongARM and SR latch
      - One half drawn and mirrored about the axis, with the tail switch on
        the axis and the strobe along it. SETN and RSTN are mirrored up to the
-       first isolation inverters, which sit beside the StrongARM
+       first isolation inverters, which sit beside the StrongARM. Where they
+       cross onto the opposite gates, SETN runs in metal 3 and RSTN in
+       metal 2, and a 1.4 um metal-3 strap on RSTN balances the two
 
 Supply, ground and tail currents run in metal 1 or above with via arrays.
 The next table gives the extracted wiring capacitance of each mirrored pair
@@ -504,21 +512,21 @@ of nets as ``make layout`` prints it.
      - N side (fF)
      - Difference (fF)
    * - Preamplifier outputs POUTP, POUTN
-     - 56.796
-     - 56.696
-     - +0.101
+     - 56.857
+     - 56.771
+     - +0.086
    * - A plates AP, AN
-     - 31.190
-     - 31.196
+     - 32.372
+     - 32.377
      - -0.006
    * - B plates and latch inputs BP, BN
-     - 37.618
-     - 37.619
+     - 38.772
+     - 38.773
      - -0.001
    * - StrongARM outputs SETN, RSTN
-     - 11.915
-     - 11.655
-     - +0.260
+     - 11.959
+     - 11.953
+     - +0.006
    * - Isolation inverter outputs SETI, RSTI
      - 4.395
      - 4.239

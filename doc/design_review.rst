@@ -148,10 +148,10 @@ from the schematic or the extracted core.
      - The model bench measures the block parameters on the same core
        netlist as the residual, in one ngspice run with static drives.
      - Model bench (``make model-mc``, 40 samples at ss_cold and at ss_hot,
-       commit fd6e348): the raw offset of PHASE 0 from the static
+       commit 96a7be1): the raw offset of PHASE 0 from the static
        preamplifier run and from the slicer's own thresholds differs by
-       0.074 mV sigma at ss_cold and 0.062 mV at ss_hot, against a raw
-       offset sigma of 0.82 and 0.84 mV, so both come from one draw. The
+       0.043 mV sigma at ss_cold and 0.045 mV at ss_hot, against a raw
+       offset sigma of 0.82 mV at both, so both come from one draw. The
        model agrees with the transistors within 0.15 mV in all 80 samples,
        and the model row holds at every corner in CI (dowchop datasheet,
        section 6.7).
@@ -162,10 +162,13 @@ from the schematic or the extracted core.
      - The first isolation inverters are drawn beside the StrongARM,
        mirrored about its axis, and SETN and RSTN are mirrored up to them.
      - ``make layout`` prints the extracted wiring capacitance of each
-       mirrored pair (dowchop datasheet, section 7.1). SETN/RSTN differ by 0.26 fF, the
-       preamplifier outputs by 0.10 fF, the A and B plates by 0.006 fF
-       and 0.001 fF, and the strobe couples 0.040 and 0.039 fF onto BP and
-       BN. The offset rows run on the extraction.
+       mirrored pair (dowchop datasheet, section 7.1). SETN/RSTN first
+       differed by 0.26 fF at their crossing, a common 0.6 mV at the plates,
+       and a metal-3 strap on RSTN brings them to 0.006 fF (dowchop design
+       faults, section 15). The preamplifier outputs differ by 0.09 fF, the
+       A and B plates by 0.006 fF and 0.001 fF, and the strobe couples
+       0.040 and 0.039 fF onto BP and BN. The offset rows run on the
+       extraction.
    * - L3
      - A StrongARM ground strap in li1 is about 1.3 kOhm, which no check
        would see, and the planned fault on one C_B plate moves no row.

@@ -7,8 +7,8 @@ dowchop design faults
 =====================
 
 Each design failure met while building the slicer is kept here with its cause
-and its fix, in the order in which it was found. Every run named here
-simulated the schematic.
+and its fix, in the order in which it was found. The runs of entries 1 to 10
+simulated the schematic; later entries name the netlist of each run.
 
 1. Transmission gates wired with gate and source swapped
 ========================================================
@@ -154,6 +154,21 @@ the first attempt brought. At 956 of 1000 the chance of 38 of 40 is 0.74
 and at 970 it is 0.88, against 0.35 as drawn, so none of these levers alone
 makes the stretch row sure at ss_hot.
 
+Entries 15 and 16 then repaired three errors that the plan budgets at zero,
+each drawn, clean in DRC and LVS and run on the extraction (``signoff sim``
+of offset at both ss corners, 40 samples). The balanced StrongARM outputs
+alone gave 38 of 40 at ss_cold and 36 of 40 at ss_hot; with the A-plate trims
+as well, 38 and 37 (commit fc26035); with the shield between the plate buses
+and the trims retuned, 38 and 38 (commit 96a7be1), which meets the stretch
+row at both corners. It is met without margin: samples 8 and 12 stay outside
+at both corners, at -0.375 and +0.425 mV at ss_hot by chopped bisection
+(``make mc``, commit 96a7be1), and each of these layouts draws the chain's
+mismatch anew (entry 16). The 1000 model samples drawn from the block
+parameters of ``make model-mc`` at the same commit put 976 within 0.3 mV at
+ss_cold and 940 at ss_hot, so another draw of 40 samples would meet the row
+with a chance of about 0.93 at ss_cold and 0.57 at ss_hot, against 0.80 and
+0.35 before the repairs.
+
 12. make testmode refused one sample
 ====================================
 
@@ -189,3 +204,74 @@ the plates was 10.9 mV, 1.0 mV at the input over a gain to the latch of 9.5,
 so the latch decided one way at every step and the run failed. Both
 bisections of the bench now search +/-1.6 mV in six steps, to the same
 0.05 mV.
+
+15. StrongARM outputs unequal at their crossing
+===============================================
+
+The 40 samples of ``make mc`` (commit d6e785f) had a mean residual of
++0.070 mV at ss_hot and +0.046 mV at ss_cold, and the StrongARM's threshold
+at the shared plates from ``make model-mc`` (commit b67f076) had a mean of
++0.69 and +0.51 mV, 2.9 standard errors from zero: an offset common to every
+sample. The pair table of ``make layout`` had SETN 0.26 fF heavier than RSTN.
+The outputs cross onto the opposite gates with SETN in metal 3 and RSTN in
+metal 2, and the metal-3 half couples more to the supply straps; swapping the
+layers moved the difference to -0.25 fF. Each output carries about 65 fF, so
+0.26 fF is a 0.4% load imbalance, about 0.6 mV at the plates.
+
+A metal-3 strap of 1.4 um on RSTN beside the crossing, under the VDD strap,
+now brings the difference to +0.006 fF, and each output's coupling to VDD and
+to VSS within 0.03 fF of the other's. With the shift gone, the offset bench
+gave 38 of 40 samples within 0.3 mV at ss_cold and 36 of 40 at ss_hot
+(``signoff sim`` of offset at both corners, 40 samples, extracted core): the
+three samples outside at ss_hot stayed outside, and one that the shift had
+held inside at -0.28 mV moved out.
+
+16. Preamplifier offset let through the share
+=============================================
+
+The chopped residual of each sample followed the preamplifier's raw offset.
+In the 40 samples of ``make mc`` (commit d6e785f), the chopped threshold less
+the mean of the two frozen thresholds, which holds no raw offset, was -0.067
+times the raw offset at ss_hot and -0.076 times at ss_cold, with a
+correlation of -0.94: the share cancelled only 93% of the preamplifier
+offset, about 0.06 mV sigma at the input. A transient of the extracted core
+without mismatch, driven through the phases of one decision with an input
+that follows the input chopper, so that the preamplifier sees a constant
+1 mV as an offset would, showed the same: the shared plates held 5.7% of the
+pairs' swing at ss_hot and 7.4% at ss_cold. Two causes were found.
+
+The pairs weighed unequally. Tracking one pair at +1 and -1 mV while the other
+was reset, then sharing, gave a weight of 0.470 for pair A and 0.508 for
+pair B at ss_hot (their sum is 0.978 because the channels of the share
+switches take a part of the charge), and an AC run of the same netlist gave
+125 fF on each A plate and 135 fF on each B plate. The B plates carry the
+route to the latch (37.6 against 31.2 fF of wiring) and the latch's own
+wiring, so the drawn core missed the C_A to C_B imbalance of at most 1% that
+the dowchop architecture (section 4) budgets. A MIM trim capacitor on each A
+plate, in the dummy slot of the array beside its unit, now brings both
+weights to 0.489 at ss_hot.
+
+The held pair A moved while pair B tracked. The A and B plate buses ran side
+by side in metal 3 and coupled 5.05 fF on each side, so in the half-cycle in
+which pair B resets and tracks to the opposite polarity, the held A plates
+followed by 3.7% of B's swing. A grounded metal-3 shield now runs between
+the two buses, and the coupling is 2.55 fF; most of what is left lies in
+the columns of the share switches, whose stubs reach both buses.
+
+With the trim alone (1.8 x 1.8 um, commit fc26035) the transient kept 2.6%
+at ss_hot and 4.1% at ss_cold, and the offset bench gave 38 of 40 within
+0.3 mV at ss_cold and 37 of 40 at ss_hot. With the shield and the trim
+retuned to 1.9 x 1.9 um (commit 96a7be1) the transient keeps 1.7% and 3.2%,
+the sigma of the chain ahead of the latch falls to 0.034 mV at ss_hot and
+0.038 mV at ss_cold, from 0.055 and 0.064 mV, and the stretch row is met with
+38 of 40 at both corners (``signoff sim`` of offset at both corners, 40
+samples, extracted core). In ``make mc`` the chopped threshold less the
+mean of the frozen ones is now -0.030 times the raw offset at ss_hot and
+-0.033 times at ss_cold (commit 96a7be1), from -0.067 and -0.076. The rest
+of the 3.2% at ss_cold is not traced yet.
+
+Each of these layouts changes the order of the devices in the extracted
+netlist, and with it the mismatch draw of each sample: the raw offset of
+sample 1 at ss_cold is +0.28 mV at commit d6e785f, -0.55 mV at fc26035 and
+-0.66 mV at 96a7be1 (``make mc``). The 38 of 40 of the stretch row is one
+draw of 40 samples, met without margin (entry 11).

@@ -415,9 +415,9 @@ def draw(lib):
                       (OUTPUT_STUB, AXIS - 0.5)], 0.3)
 
     # The crossing puts SETN on metal 3 and RSTN on metal 2, which left SETN
-    # 0.26 fF heavier (about 0.6 mV of latch offset; dowchop design faults, entry 15). A
-    # metal-3 strap on RSTN under the VDD strap balances the two outputs; its
-    # length is set on the extraction, within 0.01 fF.
+    # 0.26 fF heavier, about 0.6 mV of latch offset (dowchop design faults,
+    # section 15). A metal-3 strap on RSTN under the VDD strap balances the two
+    # outputs; its length is set on the extraction, within 0.01 fF.
     rect(cell, MET3, OUTPUT_STUB - 0.2, AXIS - 0.5 - BALANCE, OUTPUT_STUB + 0.2, AXIS - 0.5)
     via(cell, MET2, MET3, OUTPUT_STUB, AXIS - 0.85)
 

@@ -61,10 +61,10 @@ XCBN1 BN VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 XCBN2 BN VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * trim capacitors of the A plates
-* On the extraction the B plates carry about 10 fF more than the A plates
-* (their route to the latch and the latch's wiring), so the share weighed pair
-* B 0.51 and pair A 0.47 at ss hot and let 5% of the preamplifier offset
-* through. 1.8 x 1.8 um is about 10 fF at cap high and brings both to 0.489.
+* On the extraction the B plates carry more than the A plates (their route to
+* the latch, the latch's wiring and the bus shield), so the share weighed pair
+* B 0.51 and pair A 0.47 at ss hot and let the preamplifier offset through.
+* 1.9 x 1.9 um, about 11 fF at cap high, brings both weights to 0.489.
 XCTP AP VSS sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 XCTN AN VSS sky130_fd_pr__cap_mim_m3_1 w=1.9 l=1.9
 

@@ -60,7 +60,7 @@ The files of each block are listed in the next table.
 |---|---|---|
 | input chopper | spice/dowchop_inchop.spice | four lvt transmission gates, straight and crossed |
 | preamplifier | spice/dowchop_preamp.spice | nfet_01v8_lvt pair (ABBA), res_high_po loads, self-cascode tail mirror 1:4 from IREF |
-| output chopper | spice/dowchop_outchop.spice | polarity-selecting track switches, pair resets, share switches, four MIM sampling capacitors, each two 3.5 x 3.5 um units, latch-load replica on C_A |
+| output chopper | spice/dowchop_outchop.spice | polarity-selecting track switches, pair resets, share switches, four MIM sampling capacitors, each two 3.5 x 3.5 um units, latch-load replica and trim capacitors on C_A, shielded plate buses |
 | StrongARM latch | spice/dowchop_strongarm.spice | nfet_01v8 input pair 16/0.5 um on the C_B plates |
 | SR latch | spice/dowchop_srlatch.spice | non-inverting isolation buffers, NAND SR latch on the active-low StrongARM outputs, DEC buffer |
 | phase generator | spice/dowchop_phasegen.spice | break-before-make gating of requests and CHOP, reset pulses, switch and strobe drivers |
@@ -111,12 +111,12 @@ threshold at the shared plates and the clock-to-DEC delay from the plate
 voltages and DEC with the choppers frozen in PHASE 0. It then bisects the
 chopped threshold of the transistors, and the model bisects it again on
 those parameters. Both bisections resolve 0.05 mV. Over the 40 samples at
-each ss corner of `make model-mc` (commit fd6e348) the model agrees within
+each ss corner of `make model-mc` (commit 96a7be1) the model agrees within
 0.15 mV, and the raw offset of PHASE 0 from the preamplifier's own run and
-from the slicer's thresholds differs by 0.07 mV sigma against 0.82 mV of raw
+from the slicer's thresholds differs by 0.045 mV sigma against 0.82 mV of raw
 offset sigma, so both come from one mismatch draw. 1000 model samples drawn
-from these block parameters have a residual sigma of 0.144 mV at ss_cold and
-0.164 mV at ss_hot, all within 1 mV, and 961 and 918 of 1000 within 0.3 mV.
+from these block parameters have a residual sigma of 0.135 mV at ss_cold and
+0.160 mV at ss_hot, all within 1 mV, and 976 and 940 of 1000 within 0.3 mV.
 
 The sequencer routes to 63 cells of 853 um^2 (tap and fill cells left out)
 on a 60 x 60 um die. The kit has no Liberty view at 1.98 V, so the fast
