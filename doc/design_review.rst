@@ -128,9 +128,9 @@ from the schematic or the extracted core.
        and decode benches run on the extraction of the whole core with the
        wires between leaves.
      - signoff/dowchop_core.toml: zero DRC errors, an LVS match against
-       spice/dowchop_core.spice and a delay of 1.61 ns on the extraction.
-       Every slicer row of signoff/dowchop.toml simulates the extracted core
-       (dowchop datasheet, section 6.2).
+       spice/dowchop_core.spice and a delay of 1.63 ns on the extraction
+       (CI run of commit 3bbc0c8). Every slicer row of signoff/dowchop.toml
+       simulates the extracted core (dowchop datasheet, section 6.2).
    * - S2
      - A bisection on a tester takes one decision a step, so decision noise
        can move the search off by more than 0.2 mV.
@@ -185,7 +185,7 @@ from the schematic or the extracted core.
      - The noise bench instantiates the core with static drives and sums
        every resistor-body contribution in a post script; probes go by
        net name.
-     - Noise row on the extracted core at every corner: 38.3 to 58.4 uV rms,
+     - Noise row on the extracted core at every corner: 37.6 to 57.4 uV rms,
        with six resistor bodies (two loads of two segments, two dummies)
        summed (CI run, dowchop datasheet, section 6.3).
    * - N1
@@ -209,8 +209,8 @@ from the schematic or the extracted core.
        latch input of the offset runs by less than 0.2 uV and the delay at
        ss_cold by 0.008 ns against 100 ps.
      - The run-minutes of each bench are recorded with the CI run (dowchop,
-       section 3). The whole ``.ci/run`` on a clean clone of commit 049c61b
-       took 10.6 minutes on 8 cores with the extracted core, the model
+       section 3). The whole ``.ci/run`` on a clean clone of commit 3bbc0c8
+       took 12.8 minutes on 8 cores with the extracted core, the model
        bench at every corner and the sequencer's flow in it.
 
 2. Decode alignment

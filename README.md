@@ -20,7 +20,7 @@ specification is met at its corners. A real-number SystemVerilog model takes
 its parameters from block runs on the extracted core and agrees with the
 transistors on the residual offset, and the sequencer is routed by the kit's
 stock OpenROAD flow with positive slack at its slow and fast corners. The
-stretch row of the residual offset is missed (section 2).
+stretch row of the residual offset is met too, without margin (section 2).
 
 The datasheet, doc/datasheet.rst, gives the pins, the operation and timing
 of one decision and one symbol, the test-mode procedure for a production
@@ -84,12 +84,12 @@ latch-memory row the schematic StrongARM and SR latch.
 | decode_typ, decode | 0 errors | 0 errors in 12 symbols at each corner | tt, ss_cold, ss_hot, ff_hot | extracted core, schematic phase generator, sequencer in d_cosim |
 | delay | at most 3 ns | 1.62 ns | ss_cold | as decode |
 | offset | 38 of 40 within 1 mV | 40 of 40 at ss_cold and at ss_hot | ss_cold, ss_hot | as decode |
-| offset_stretch (printed, gates nothing) | 38 of 40 within 0.3 mV | 37 of 40 at ss_cold and at ss_hot, missed | ss_cold, ss_hot | as decode |
-| noise (a .noise estimate) | at most 300 uV rms | 58.4 uV rms at ff_hot, 38.3 at ss_cold | tt, ss_cold, ss_hot, ff_hot | extracted core |
+| offset_stretch (printed, gates nothing) | 38 of 40 within 0.3 mV | 38 of 40 at ss_cold and at ss_hot, met | ss_cold, ss_hot | as decode |
+| noise (a .noise estimate) | at most 300 uV rms | 57.4 uV rms at ff_hot, 37.6 at ss_cold | tt, ss_cold, ss_hot, ff_hot | extracted core |
 | supply | at most 100 uA | 76.6 uA (65.6 analog, 11.0 sequencer) | tt | extracted core, schematic phase generator, sequencer as kit cells |
-| testmode | at most 0.3 mV | 0.097 mV, worst of 10 samples | tt | as decode |
+| testmode | at most 0.3 mV | 0.072 mV, worst of 10 samples | tt | as decode |
 | gain | at least 12 | 15.10 | ss_cold | extracted core |
-| model | at most 0.3 mV | 0.15 mV, worst of 5 samples | tt, 5 samples | as decode, against the model in Icarus |
+| model | at most 0.3 mV | 0.05 mV, worst of 5 samples | tt, 5 samples | as decode, against the model in Icarus |
 | model_corners (own row) | at most 0.3 mV | 0.05 mV at ss_cold, 0.10 mV at ss_hot and at ff_hot, worst of 5 samples each | ss_cold, ss_hot, ff_hot, 5 samples each | as model |
 | logic_bench | 0 failed checks | 0 of 1686 | tt | sequencer RTL around the model, in Verilator |
 | logic_reset | 0 unknown outputs | 0 | tt | sequencer RTL in Icarus |
@@ -101,7 +101,7 @@ latch-memory row the schematic StrongARM and SR latch.
 | latch_memory (own row) | at most 0.05 mV | 0, under the bench's 4 uV resolution at the latch | ss_cold | schematic StrongARM and SR latch with extracted wire loads |
 
 The delay row is also judged by signoff/dowchop_core.toml on the extracted
-core: 1.61 ns at ss_cold, with zero DRC errors and an LVS match (same CI
+core: 1.63 ns at ss_cold, with zero DRC errors and an LVS match (same CI
 run).
 
 The model bench runs the extracted core once for each corner and sample. It
@@ -128,9 +128,13 @@ missing via on the strobe between two leaves by LVS, a metal 1 strap along
 each preamplifier load by gain (8.87 at ss_cold), and a sequencer vote in
 which a tie sets SYM by logic_bench.
 
-The stretch row is missed on the extracted core. One built attempt and the
-model's weighing of three levers are in signoff/pending and in the design
-faults (dowchop design faults, section 11).
+The stretch row, missed on the core as first drawn, is met after three
+repairs of the drawing: the StrongARM outputs balanced where they cross, a
+trim capacitor on each A plate, and a shield between the A and B plate buses
+(dowchop design faults, sections 11, 15 and 16). Samples 8 and 12 stay
+outside at both ss corners. The 1000 model samples of `make model-mc` put
+976 of 1000 within 0.3 mV at ss_cold and 940 at ss_hot, so another draw of
+40 samples would meet the row with a chance of about 0.93 and 0.57.
 
 ## 3. Building and checking
 
@@ -166,7 +170,7 @@ The other targets are listed in the next table.
 | `make layout` | the core's GDS, its sign-off, the mirrored-pair table, the layout plot and every row on the extraction |
 | `make testmode SEED=7` | the test-mode bisection of two mismatch samples of the draw SEED (seeds 70001 and 70002 for SEED=7) |
 | `make model` | the model bench on five samples at ss_hot, with a table of block parameters and both residuals |
-| `make model-mc` | the model bench on 40 samples at each ss corner, then the records of the block parameters, of 1000 model samples and of the symbol error rate (about 20 minutes on 8 cores) |
+| `make model-mc` | the model bench on 40 samples at each ss corner, then the records of the block parameters, of 1000 model samples and of the symbol error rate (about 15 minutes on 8 cores) |
 | `make logic` | the sequencer's own testbench, the testbench around the model, the reset test and the OpenROAD flow |
 | `make datasheet` | the datasheet's tables and plots from the records in doc/records |
 | `make records` | the records of `make mc`, `make corners`, `make testmode` and a sign-off run, from their run folders |
@@ -181,24 +185,23 @@ table.
 
 | Bench | Runs | Simulated a run | Run-minutes | Longest run (s) |
 |---|---|---|---|---|
-| model | 20 | 1.94 us | 21.4 | 73 |
-| offset | 80 | 0.385 us | 19.0 | 20 |
-| testmode | 10 | 2.94 us | 16.7 | 108 |
-| decode | 4 | 3.2 us | 8.4 | 133 |
-| supply | 1 | 1.1 us | 1.6 | 96 |
-| flow (OpenROAD, two threads) | 1 | | 1.2 | 73 |
-| delay (both configurations) | 2 | 0.51 us | 0.6 | 18 |
-| noise, preamp, latch_memory, logic, reset | 8 | | 0.6 | 13 |
-| faults (latch buffers, load strap, sequencer tie, strobe via) | 4 | | 0.2 | 11 |
+| model | 20 | 1.94 us | 25.5 | 83 |
+| offset | 80 | 0.385 us | 22.2 | 23 |
+| testmode | 10 | 2.94 us | 19.4 | 131 |
+| decode | 4 | 3.2 us | 9.3 | 153 |
+| supply | 1 | 1.1 us | 2.2 | 133 |
+| flow (OpenROAD, two threads) | 1 | | 1.4 | 83 |
+| delay (both configurations) | 2 | 0.51 us | 0.8 | 22 |
+| noise, preamp, latch_memory, logic, reset | 8 | | 0.9 | 18 |
+| faults (latch buffers, load strap, sequencer tie, strobe via) | 4 | | 0.6 | 14 |
 
 The model bench simulates more time a run than the 1.3 us that the plan
 budgeted, but its two held-clock phases cost little, so its 20 runs take
-about as long as the 80 offset runs. The whole `.ci/run` on a clean clone of
-commit 049c61b, with an empty HOME, took 10.6 minutes of wall time on 8
+about as long as the 80 offset runs. The run-minutes are taken from the
+times of each run folder's files. The whole `.ci/run` on a clean clone of
+commit 3bbc0c8, with an empty HOME, took 12.8 minutes of wall time on 8
 cores, builds, tables and tests included. Its last lines were SIGNOFF PASS
 for signoff/dowchop_core.toml and for signoff/dowchop.toml, which gave the
-figures above. Later clean-clone runs on commits 9ac98cb and 70fc02a, which
-only share code between modules, gave every figure the same in 10.9 and
-11.0 minutes.
-`make corners` takes about 6 minutes, `make mc` about 21 minutes and
-`make model-mc` about 20 minutes on 8 cores.
+figures above.
+`make corners` takes about 8 minutes, `make mc` about 20 minutes and
+`make model-mc` about 15 minutes on 8 cores (commit 96a7be1).
