@@ -197,7 +197,7 @@ from the schematic or the extracted core.
      - The project's row latch_memory holds the threshold difference just
        after a 0 and a 1 under 0.05 mV at the input at ss_cold. The planted
        fault tests/faults/srlatch_no_isolation.patch (buffers left out) moves
-       it to 0.29 mV and is caught.
+       it to 0.21 mV and is caught (CI run of commit 3bbc0c8).
    * - N2
      - A whole sign-off run took 45 minutes on a clean clone, against the
        30 minutes the plan allows with the extracted core in it.
