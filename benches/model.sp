@@ -22,6 +22,9 @@ VRUN  RUN   0 DC {vdd}
 BCLK  CLKS  0 V = v(CLKP) * v(RUN) / {vdd}
 RCLK  CLKS  CLK 1k
 
+VEN   ENS   0 DC {vdd}
+REN   ENS   EN 1k
+
 VRST  RSTS  0 PWL(0 0 12n 0 12.1n {vdd})
 RRST  RSTS  RST_N 1k
 
@@ -47,7 +50,7 @@ XLOAD CLK DEC 0 0 VLOAD VLOAD QLOAD sky130_fd_sc_hd__dfxtp_1
 CWDEC DEC 0 10f
 
 * slicer and sequencer
-XDUT INP INN IREF CLK REQA REQB REQS CHOPR POLA POLB DEC VDD 0 dowchop_slicer
+XDUT INP INN IREF EN CLK REQA REQB REQS CHOPR POLA POLB DEC VDD 0 dowchop_slicer
 XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 0
 +    dowchop_seq_cosim
 
@@ -69,8 +72,8 @@ XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 
 
 .control
 set num_threads=1
-save v(dec) v(clk) v(xdut.xcore.poutp) v(xdut.xcore.poutn)
-+    v(xdut.xcore.xout_ap) v(xdut.xcore.xout_an) v(xdut.xcore.bp) v(xdut.xcore.bn)
+save v(dec) v(clk) v(xdut.xlane.xcore.poutp) v(xdut.xlane.xcore.poutn)
++    v(xdut.xlane.xcore.xout_ap) v(xdut.xlane.xcore.xout_an) v(xdut.xlane.xcore.bp) v(xdut.xlane.xcore.bn)
 echo "* model bench bisection steps" > model_steps.txt
 
 let period = 31.25n
@@ -92,7 +95,7 @@ stop when time > $&at
 resume
 delete all
 let last = length(v(dec)) - 1
-let plus0 = v(xdut.xcore.poutp)[last] - v(xdut.xcore.poutn)[last]
+let plus0 = v(xdut.xlane.xcore.poutp)[last] - v(xdut.xlane.xcore.poutn)[last]
 alter vstep dc = -3m
 
 let edge10 = first + 10 * period
@@ -107,7 +110,7 @@ stop when time > $&at
 resume
 delete all
 let last = length(v(dec)) - 1
-let minus0 = v(xdut.xcore.poutp)[last] - v(xdut.xcore.poutn)[last]
+let minus0 = v(xdut.xlane.xcore.poutp)[last] - v(xdut.xlane.xcore.poutn)[last]
 let gain0  = (plus0 - minus0) / 6m
 let center = -(plus0 + minus0) / (2 * gain0)
 let center_mv = center * 1e3

@@ -18,12 +18,12 @@ VPHS  PHASES 0 0
 RPHS  PHASES PHASE 1k
 
 * slicer
-XDUT INP INN IREF CLK REQA REQB REQS CHOPR POLA POLB DEC VDD 0 dowchop_slicer
+XDUT INP INN IREF EN CLK REQA REQB REQS CHOPR POLA POLB DEC VDD 0 dowchop_slicer
 XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 0
 +    dowchop_seq_cosim
 
 .control
-save v(dec) v(vdd) v(xdut.stb) v(xdut.xcore.bp) v(xdut.xcore.bn)
+save v(dec) v(vdd) v(xdut.xlane.stb) v(xdut.xlane.xcore.bp) v(xdut.xlane.xcore.bn)
 tran 20p 0.385u 0 400p
-write offset.raw v(dec) v(vdd) v(xdut.stb) v(xdut.xcore.bp) v(xdut.xcore.bn)
+write offset.raw v(dec) v(vdd) v(xdut.xlane.stb) v(xdut.xlane.xcore.bp) v(xdut.xlane.xcore.bn)
 .endc

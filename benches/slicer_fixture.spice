@@ -15,6 +15,10 @@ IREF  VREFS IREF 10u
 VCLK  CLKS  0 PULSE(0 {vdd} 5n 100p 100p 15.525n 31.25n)
 RCLK  CLKS  CLK 1k
 
+* bias enabled from the start
+VEN   ENS   0 {vdd}
+REN   ENS   EN 1k
+
 * reset released at 12 ns
 VRST  RSTS  0 PWL(0 0 12n 0 12.1n {vdd})
 RRST  RSTS  RST_N 1k

@@ -18,7 +18,7 @@ VPHS  PHASES 0 0
 RPHS  PHASES PHASE 1k
 
 * slicer
-XDUT INP INN IREF CLK REQA REQB REQS CHOPR POLA POLB DEC VDD 0 dowchop_slicer
+XDUT INP INN IREF EN CLK REQA REQB REQS CHOPR POLA POLB DEC VDD 0 dowchop_slicer
 XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 0
 +    dowchop_seq_cosim
 

@@ -48,9 +48,9 @@ RESET = 1.0e-9
 TRACK_OFF = 0.3e-9
 
 NETS = {
-    "pout": ("v(xdut.xcore.poutp)", "v(xdut.xcore.poutn)"),
-    "plate_a": ("v(xdut.xcore.xout_ap)", "v(xdut.xcore.xout_an)"),
-    "plate_b": ("v(xdut.xcore.bp)", "v(xdut.xcore.bn)"),
+    "pout": ("v(xdut.xlane.xcore.poutp)", "v(xdut.xlane.xcore.poutn)"),
+    "plate_a": ("v(xdut.xlane.xcore.xout_ap)", "v(xdut.xlane.xcore.xout_an)"),
+    "plate_b": ("v(xdut.xlane.xcore.bp)", "v(xdut.xlane.xcore.bn)"),
 }
 
 

@@ -8,12 +8,12 @@
 .include dowchop_strongarm.spice
 .include dowchop_srlatch.spice
 
-.subckt dowchop_core INP INN IREF CS CSB CX CXB TAS TASB TAX TAXB TBS TBSB
+.subckt dowchop_core INP INN NB CS CSB CX CXB TAS TASB TAX TAXB TBS TBSB
 + TBX TBXB RA RAB RB RBB SH SHB STB DEC VDD VSS
 
 * signal path
 XCHOP  INP INN PINP PINN CS CSB CX CXB VDD VSS dowchop_inchop
-XPRE   PINP PINN POUTP POUTN IREF VDD VSS dowchop_preamp
+XPRE   PINP PINN POUTP POUTN NB VDD VSS dowchop_preamp
 XOUT   POUTP POUTN BP BN TAS TASB TAX TAXB TBS TBSB TBX TBXB RA RAB RB RBB SH SHB
 +      VDD VSS dowchop_outchop
 XLATCH BP BN STB SETN RSTN VDD VSS dowchop_strongarm

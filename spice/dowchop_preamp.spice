@@ -4,7 +4,7 @@
 * OUTP rises with V(INP) - V(INN). Gain = (gm/ID) * ID * RL: 14.9 at ss cold,
 * 12.0 at ss hot.
 
-.subckt dowchop_preamp INP INN OUTP OUTN IREF VDD VSS
+.subckt dowchop_preamp INP INN OUTP OUTN NB VDD VSS
 
 * input pair, ABBA halves
 * lvt in weak inversion: W/L = 264 a side keeps gm/ID near 21 at 85 C
@@ -19,20 +19,22 @@ XM1B OUTN INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=66 l=0.5 nf=6 ad=10.56 as=1
 XRL1 VDD OUTN VSS sky130_fd_pr__res_high_po w=0.69 l=66.5
 XRL2 VDD OUTP VSS sky130_fd_pr__res_high_po w=0.69 l=66.5
 
-* reference branch, self-cascode
-* L = 2 keeps the mirror's lambda error small; W = 4 puts it in moderate inversion at 10 uA
-XMR   BIASX IREF VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4x stronger than XMR so XMR keeps about 0.11 V of drain-source voltage, above 4 UT
-XMRC  IREF  IREF BIASX VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail, four unit copies of the reference branch for 40 uA
+XMT1 TAILX NB   VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT2 TAILX NB   VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3 TAILX NB   VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT4 TAILX NB   VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMC1 TAIL  NB   TAILX VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC2 TAIL  NB   TAILX VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC3 TAIL  NB   TAILX VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMC4 TAIL  NB   TAILX VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* tail, four unit copies for 40 uA
-XMT1 TAILX IREF VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT2 TAILX IREF VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT3 TAILX IREF VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT4 TAILX IREF VSS   VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMC1 TAIL  IREF TAILX VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMC2 TAIL  IREF TAILX VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMC3 TAIL  IREF TAILX VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMC4 TAIL  IREF TAILX VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* output clamp, anti-parallel diodes
+* Limits the output to about 0.8 V differential at ss cold, so a lane far from
+* its threshold settles within the track window and draws almost no input
+* current at its sample instant. Near a threshold its conductance is under a
+* thousandth of the loads'.
+XMKP OUTN OUTP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMKN OUTP OUTN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends dowchop_preamp
