@@ -44,6 +44,9 @@ STRONG_WEAK_PATTERN = ((1, 0.002), (1, 0.05), (-1, 0.002), (-1, 0.002), (1, 0.05
 OFFSET_LEVELS = ((1e-3, 1), (-1e-3, 1), (0.3e-3, 1), (-0.3e-3, 1))
 DELAY_LEVELS = ((0.01, 1), (-0.01, 1)) * 3
 
+# Input current far from the threshold: two decisions a level, read in the second.
+INPUT_CURRENT_LEVELS = ((0.025, 2), (0.05, 2), (0.1, 2), (0.15, 2))
+
 
 def edge_time(edge):
     """Time of rising CLK edge number edge after RST_N rises."""
@@ -61,6 +64,11 @@ def vote_time(symbol):
 def decision_start(slot):
     """A decision slot is two clocks: pair A samples in the first, pair B in the second."""
     return edge_time(FIRST_SLOT_EDGE + 2 * slot) + ALIGNMENT
+
+
+def track_ends(slot):
+    """Rising CLK edges at which pair A and then pair B of a slot stop tracking."""
+    return (edge_time(FIRST_SLOT_EDGE + 2 * slot + 1), edge_time(FIRST_SLOT_EDGE + 2 * slot + 2))
 
 
 def decision_read(slot):
@@ -136,6 +144,9 @@ def main(argv=None):
         fixed_stimulus("offset_stimulus.spice", "fixed offset test inputs, generated", OFFSET_LEVELS))
     (root / "benches" / "delay_stimulus.spice").write_text(
         fixed_stimulus("delay_stimulus.spice", "alternating 10 mV inputs, generated", DELAY_LEVELS))
+    (root / "benches" / "input_current_stimulus.spice").write_text(
+        fixed_stimulus("input_current_stimulus.spice", "inputs far from the threshold, generated",
+                       INPUT_CURRENT_LEVELS))
     (root / "benches" / "decode_stimulus.spice").write_text(decode_stimulus())
     (root / "benches" / "strong_weak_stimulus.spice").write_text(strong_weak_stimulus())
     return 0

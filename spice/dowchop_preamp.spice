@@ -31,10 +31,17 @@ XMC4 TAIL  NB   TAILX VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=
 
 * output clamp, anti-parallel diodes
 * Limits the output to about 0.8 V differential at ss cold, so a lane far from
-* its threshold settles within the track window and draws almost no input
-* current at its sample instant. Near a threshold its conductance is under a
-* thousandth of the loads'.
-XMKP OUTN OUTP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKN OUTP OUTN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* its threshold settles within the track window and draws little input
+* current at its sample instant. W = 32 rather than 2 settles the clamped
+* output fast enough for 0.2 uA at ss hot, and still leaves the gain at 1 mV
+* unchanged to five digits at ff hot.
+XMKP OUTN OUTP OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=40.64 ps=40.64
+XMKN OUTP OUTN OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=4.64 pd=40.64 ps=40.64
+
+* neutralization
+* about 40 fF from each input to the output of the opposite side cancels most
+* of the pair's gate-drain Miller current while the output settles
+XCNP INP OUTP sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XCNN INN OUTN sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 
 .ends dowchop_preamp
