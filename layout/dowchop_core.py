@@ -27,7 +27,7 @@ JOINS = [
 
 # ports of the core, as (part, pin of the part)
 PORTS = {
-    "INP": ("frontend", "INP"), "INN": ("frontend", "INN"), "IREF": ("frontend", "IREF"),
+    "INP": ("frontend", "INP"), "INN": ("frontend", "INN"), "NB": ("frontend", "NB"),
     "CS": ("frontend", "CS"), "CSB": ("frontend", "CSB"),
     "CX": ("frontend", "CX"), "CXB": ("frontend", "CXB"),
     **{name: ("outchop", name) for name in

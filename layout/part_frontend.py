@@ -154,7 +154,10 @@ def draw_pair(lib, cell):
         for side in (1, -1):
             rect(cell, MET1, x - 0.51, AXIS + side * 5.4, x + 0.51, AXIS + side * 6.43)
             via(cell, LI, MET1, x, AXIS + side * 6.285)
-        rect(cell, MET1, x - 0.5, RAIL, x + 0.5, AXIS - 6.0)
+
+    # Only the left dummy is strapped to the rail. The right one reaches ground
+    # through the clamp's ring under it.
+    rect(cell, MET1, DUMMY_LEFT - 0.5, RAIL, DUMMY_LEFT + 0.5, AXIS - 6.0)
 
     left, right = PAIR_X[0] - 2.6, PAIR_X[-1] + 2.6
     rect(cell, MET2, left, AXIS - 0.5, right, AXIS + 0.5)
@@ -163,16 +166,19 @@ def draw_pair(lib, cell):
 
 
 # -----------------------------------------------------------------------------
-# Tail mirror and reference branch
+# Tail mirror
 # -----------------------------------------------------------------------------
 
+# The first slot of each row is a dummy with every terminal on ground, so the
+# four tail units keep the same neighbours.
 CASCODE_Y = 19.5
 MIRROR_Y  = 12.5
-MIRROR_X  = [19.825 + 3.43 * k for k in range(5)]       # XMR XMT1..4
-CASCODE_X = [20.26 + 4.3 * k for k in range(5)]         # XMRC XMC1..4
-IREF_X    = 17.6
-IREF_Y    = 18.0
-SPLIT_Y   = 16.0                                        # TAILX and BIASX
+MIRROR_X  = [19.825 + 3.43 * k for k in range(5)]       # dummy XMT1..4
+CASCODE_X = [20.26 + 4.3 * k for k in range(5)]         # dummy XMC1..4
+NB_X      = 17.6
+NB_Y      = 18.0
+NB_TAP_X  = 22.41                                       # between the dummy and XMC1
+SPLIT_Y   = 16.0                                        # TAILX
 TAIL_Y    = 20.5
 
 
@@ -180,35 +186,40 @@ def draw_tail(lib, cell, pins):
     mirror_unit  = device(lib, "nfet_01v8", w=4, l=2)
     cascode_unit = device(lib, "nfet_01v8", w=4, l=0.5, nf=4)
 
-    # mirror: sources down to the rail, drains up to the split buses
-    for x in MIRROR_X:
+    # mirror: sources down to the rail, drains up to the split bus
+    for index, x in enumerate(MIRROR_X):
         place(cell, mirror_unit, x, MIRROR_Y)
         via(cell, MET1, MET2, x - 1.145, MIRROR_Y - 0.5)
         wire(cell, MET2, [(x - 1.145, MIRROR_Y - 0.5), (x - 1.145, 1.0)], 0.32)
         via(cell, MET1, MET2, x - 1.145, 1.0)
-        via(cell, MET1, MET2, x + 1.145, MIRROR_Y + 0.5)
-        wire(cell, MET2, [(x + 1.145, MIRROR_Y + 0.5), (x + 1.145, SPLIT_Y)], 0.32)
+        if index == 0:
+            # dummy: drain and gate onto the source
+            rect(cell, MET1, x - 1.26, MIRROR_Y + 1.9, x + 1.26, MIRROR_Y + 2.39)
+        else:
+            via(cell, MET1, MET2, x + 1.145, MIRROR_Y + 0.5)
+            wire(cell, MET2, [(x + 1.145, MIRROR_Y + 0.5), (x + 1.145, SPLIT_Y)], 0.32)
         via(cell, LI, MET1, x, MIRROR_Y - 2.785)
         rect(cell, MET1, x - 0.25, RAIL, x + 0.25, MIRROR_Y - 2.785)
-    rect(cell, MET1, IREF_X - 0.15, MIRROR_Y + 2.16, MIRROR_X[-1] + 0.98, MIRROR_Y + 2.39)
+    rect(cell, MET1, MIRROR_X[1] - 1.055, MIRROR_Y + 2.16, MIRROR_X[-1] + 0.98, MIRROR_Y + 2.39)
 
-    # cascodes: sources down to the split buses, drains on the tail bus
+    # cascodes: sources down to the split bus, drains on the tail bus
     for index, x in enumerate(CASCODE_X):
         place(cell, cascode_unit, x, CASCODE_Y)
+        if index == 0:
+            # dummy: strips and gates onto the ring
+            rect(cell, MET1, x - 1.695, CASCODE_Y + 1.9, x + 1.695, CASCODE_Y + 2.39)
+            rect(cell, MET1, x - 0.145, CASCODE_Y + 2.2, x + 0.145, CASCODE_Y + 2.785)
+            via(cell, LI, MET1, x, CASCODE_Y + 2.785)
+            continue
         strips = [snap(x - 1.58 + PAIR_PITCH * k) for k in range(5)]
         for xs in strips[0::2]:
             via(cell, MET1, MET2, xs, CASCODE_Y - 1.5)
             wire(cell, MET2, [(xs, CASCODE_Y - 1.5), (xs, SPLIT_Y)], 0.32)
         for xs in strips[1::2]:
-            if index == 0:
-                # XMRC is diode connected: drains bridged onto the gate strap
-                rect(cell, MET1, xs - 0.115, CASCODE_Y + 1.9, xs + 0.115, CASCODE_Y + 2.2)
-            else:
-                via(cell, MET1, MET2, xs, TAIL_Y)
-    rect(cell, MET1, IREF_X - 0.15, CASCODE_Y + 2.16, CASCODE_X[-1] + 1.415, CASCODE_Y + 2.39)
+            via(cell, MET1, MET2, xs, TAIL_Y)
+    rect(cell, MET1, NB_TAP_X - 0.21, CASCODE_Y + 2.16, CASCODE_X[-1] + 1.415, CASCODE_Y + 2.39)
 
-    # BIASX on the left, TAILX under the four tail units
-    wire(cell, MET2, [(CASCODE_X[0] - 1.58, SPLIT_Y), (CASCODE_X[0] + 1.58, SPLIT_Y)], 0.4)
+    # TAILX under the four tail units
     wire(cell, MET2, [(CASCODE_X[1] - 1.58, SPLIT_Y), (CASCODE_X[-1] + 1.58, SPLIT_Y)], 0.4)
     wire(cell, MET2, [(CASCODE_X[1] - 0.79, TAIL_Y), (CASCODE_X[-1] + 0.79, TAIL_Y)], 0.4)
 
@@ -218,16 +229,62 @@ def draw_tail(lib, cell, pins):
     via(cell, MET2, MET3, centre, AXIS, 1.0, 1.0)
     rect(cell, MET3, centre - 0.5, TAIL_Y - 0.2, centre + 0.5, mirror(TAIL_Y) + 0.2)
 
-    # IREF joins both gate straps
-    rect(cell, MET1, IREF_X - 0.15, MIRROR_Y + 2.16, IREF_X + 0.15, CASCODE_Y + 2.39)
-    via(cell, MET1, MET2, IREF_X, IREF_Y)
-    rect(cell, MET2, 0, IREF_Y - 0.16, IREF_X, IREF_Y + 0.16)
-    pins["IREF"] = (MET2, 0.0, IREF_Y)
+    # NB over the dummies onto both gate straps
+    mirror_gate, cascode_gate = MIRROR_Y + 2.275, CASCODE_Y + 2.275
+    rect(cell, MET2, 0, NB_Y - 0.16, NB_X, NB_Y + 0.16)
+    wire(cell, MET2, [(MIRROR_X[1], mirror_gate), (NB_X, mirror_gate), (NB_X, cascode_gate),
+                      (NB_TAP_X, cascode_gate)], 0.32)
+    via(cell, MET1, MET2, MIRROR_X[1], mirror_gate)
+    via(cell, MET1, MET2, NB_TAP_X, cascode_gate)
+    pins["NB"] = (MET2, 0.0, NB_Y)
 
-    # substrate ring of the cascodes to the right dummy's strap
+    # substrate ring of the cascodes to the clamp's ground strap
     ring = CASCODE_X[-1] + 2.15
     via(cell, LI, MET1, ring, CASCODE_Y)
-    rect(cell, MET1, ring, CASCODE_Y - 0.145, DUMMY_RIGHT, CASCODE_Y + 0.145)
+    rect(cell, MET1, ring, CASCODE_Y - 0.145, DUMMY_RIGHT + CLAMP_STRAP, CASCODE_Y + 0.145)
+
+
+# -----------------------------------------------------------------------------
+# Output clamp
+# -----------------------------------------------------------------------------
+
+# XMKN sits under the pair's right dummy and XMKP over it, each sharing the
+# dummy's ring edge. XMKP is XMKN turned by 180 degrees about the dummy's
+# centre, which mirrors the devices about the axis and puts the two crossings
+# of the axis side by side in metal 3.
+CLAMP_DY    = -8.07                    # XMKN centre from the axis, one tap row shared
+CLAMP_STRAP = 0.965                    # ground strap on the ring side
+
+
+def draw_clamp(lib, cell):
+    unit = device(lib, "nfet_01v8_lvt", w=2, l=0.5)
+    near, far = OUT_N - AXIS - CLAMP_DY, OUT_P - AXIS - CLAMP_DY
+
+    for turn in (1, -1):
+        def at(u, v):
+            return (snap(DUMMY_RIGHT + turn * u), snap(AXIS + turn * (CLAMP_DY + v)))
+
+        def box(layer, u0, v0, u1, v1):
+            rect(cell, layer, *at(u0, v0), *at(u1, v1))
+
+        place(cell, unit, *at(0, 0))
+
+        # gate onto the strip that faces the near output
+        box(MET1, -0.51, 1.16, 0.23, 1.39)
+        box(MET1, -0.51, 0.9, -0.28, 1.39)
+        via(cell, MET1, MET2, *at(-0.395, 0))
+        wire(cell, MET2, [at(-0.395, 0), at(-0.395, near)], 0.32)
+
+        # other strip across the axis to the far output
+        via(cell, MET1, MET3, *at(0.395, 0))
+        wire(cell, MET3, [at(0.395, 0), at(0.395, far)], 0.4)
+        via(cell, MET2, MET3, *at(0.395, far))
+
+        # ring to ground, the lower strap on down to the rail
+        via(cell, LI, MET1, *at(CLAMP_STRAP, 0))
+        box(MET1, CLAMP_STRAP - 0.2, -2.0, CLAMP_STRAP + 0.2, 2.0)
+    rect(cell, MET1, DUMMY_RIGHT + CLAMP_STRAP - 0.2, RAIL,
+         DUMMY_RIGHT + CLAMP_STRAP + 0.2, AXIS + CLAMP_DY)
 
 
 # -----------------------------------------------------------------------------
@@ -293,6 +350,7 @@ def draw(lib):
     draw_chopper(lib, cell, pins)
     draw_pair(lib, cell)
     draw_tail(lib, cell, pins)
+    draw_clamp(lib, cell)
     draw_loads(lib, cell, pins)
 
     rails(cell, WIDTH)
