@@ -2,14 +2,15 @@
 # part_frontend.py   input chopper and preamplifier of the slicer core
 # =============================================================================
 
+import math
 import sys
 from pathlib import Path
 
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import (AXIS, HEIGHT, LI, MET1, MET2, MET3, NWELL, RAIL, device, label,  # noqa: E402
-                 rails, rect, snap, via, wire)
+from kit import (AXIS, HEIGHT, LI, MET1, MET2, MET3, MET4, NWELL, RAIL, device,  # noqa: E402
+                 label, rails, rect, snap, via, wire)
 
 
 def place(cell, device_cell, x, y):
@@ -156,7 +157,7 @@ def draw_pair(lib, cell):
             via(cell, LI, MET1, x, AXIS + side * 6.285)
 
     # Only the left dummy is strapped to the rail. The right one reaches ground
-    # through the clamp's ring under it.
+    # through the strap down to the lower clamp's ring.
     rect(cell, MET1, DUMMY_LEFT - 0.5, RAIL, DUMMY_LEFT + 0.5, AXIS - 6.0)
 
     left, right = PAIR_X[0] - 2.6, PAIR_X[-1] + 2.6
@@ -238,26 +239,42 @@ def draw_tail(lib, cell, pins):
     via(cell, MET1, MET2, NB_TAP_X, cascode_gate)
     pins["NB"] = (MET2, 0.0, NB_Y)
 
-    # substrate ring of the cascodes to the clamp's ground strap
+    # substrate ring of the cascodes to the clamps' ground strap
     ring = CASCODE_X[-1] + 2.15
     via(cell, LI, MET1, ring, CASCODE_Y)
-    rect(cell, MET1, ring, CASCODE_Y - 0.145, DUMMY_RIGHT + CLAMP_STRAP, CASCODE_Y + 0.145)
+    rect(cell, MET1, ring, CASCODE_Y - 0.145, DUMMY_RIGHT + 0.15, CASCODE_Y + 0.145)
 
 
 # -----------------------------------------------------------------------------
-# Output clamp
+# Output clamp and neutralization
 # -----------------------------------------------------------------------------
 
-# XMKN sits under the pair's right dummy and XMKP over it, each sharing the
-# dummy's ring edge. XMKP is XMKN turned by 180 degrees about the dummy's
-# centre, which mirrors the devices about the axis and puts the two crossings
-# of the axis side by side in metal 3.
-CLAMP_DY    = -8.07                    # XMKN centre from the axis, one tap row shared
-CLAMP_STRAP = 0.965                    # ground strap on the ring side
+# XMKN lies along the bottom edge below the pair's right dummy and XMKP along
+# the top edge, XMKP being XMKN turned by 180 degrees about the dummy's centre.
+# Each clamp has its gates and sources on the output of its own half (near) and
+# its drains on the other (far). The two outputs rise over the dummy in metal 3,
+# side by side, and each crosses the axis once. A grounded metal 3 shield runs
+# on either side of them. Both gate risers pass on their left, nearer the POUTP
+# line, and without the shields that line took about 0.3 fF more from each gate
+# bus than the POUTN line did.
+CLAMP_DY     = -24.2                   # XMKN centre from the axis
+CLAMP_BUS    = 1.0                     # source and drain buses from the centre
+CLAMP_LINE   = 0.6                     # output lines from the dummy's centre
+CLAMP_SHIELD = 1.6                     # shields from the dummy's centre
+CLAMP_RISE   = 3.95                    # far output into metal 3, 1.34 um off the MIM
+CLAMP_RING   = 2.785                   # ring sides from the centre
+
+# The capacitor of each half lies over its clamp, with its bottom plate on the
+# near output. The two are mirror images about the axis, so each gate bus gets
+# the same metal 4 riser and each output the same plate.
+NEUTRAL_X   = 40.0                     # capacitor centre
+NEUTRAL_TAP = 2.1                      # bottom plate onto the source bus, beside the MIM
+GATE_RISER  = 39.6                     # top plate riser, at the gate buses' ends
 
 
 def draw_clamp(lib, cell):
-    unit = device(lib, "nfet_01v8_lvt", w=2, l=0.5)
+    unit = device(lib, "nfet_01v8_lvt", w=4, l=0.5, nf=8)
+    strips = [snap(-3.16 + PAIR_PITCH * k) for k in range(9)]
     near, far = OUT_N - AXIS - CLAMP_DY, OUT_P - AXIS - CLAMP_DY
 
     for turn in (1, -1):
@@ -267,24 +284,67 @@ def draw_clamp(lib, cell):
         def box(layer, u0, v0, u1, v1):
             rect(cell, layer, *at(u0, v0), *at(u1, v1))
 
-        place(cell, unit, *at(0, 0))
+        cell.add(gdstk.Reference(unit, at(0, 0), rotation=0 if turn == 1 else math.pi))
 
-        # gate onto the strip that faces the near output
-        box(MET1, -0.51, 1.16, 0.23, 1.39)
-        box(MET1, -0.51, 0.9, -0.28, 1.39)
-        via(cell, MET1, MET2, *at(-0.395, 0))
-        wire(cell, MET2, [at(-0.395, 0), at(-0.395, near)], 0.32)
+        # gates onto the sources along the side that faces the axis
+        box(MET1, strips[0] - 0.115, 2.16, strips[-1] + 0.115, 2.39)
+        for u in strips[0::2]:
+            box(MET1, u - 0.115, 2.0, u + 0.115, 2.16)
 
-        # other strip across the axis to the far output
-        via(cell, MET1, MET3, *at(0.395, 0))
-        wire(cell, MET3, [at(0.395, 0), at(0.395, far)], 0.4)
-        via(cell, MET2, MET3, *at(0.395, far))
+        # source and drain buses
+        for u in strips[0::2]:
+            via(cell, MET1, MET2, *at(u, -CLAMP_BUS))
+        for u in strips[1::2]:
+            via(cell, MET1, MET2, *at(u, CLAMP_BUS))
+        wire(cell, MET2, [at(strips[0], -CLAMP_BUS), at(strips[-1], -CLAMP_BUS)], 0.32)
+        wire(cell, MET2, [at(strips[1], CLAMP_BUS), at(strips[-2], CLAMP_BUS)], 0.32)
 
-        # ring to ground, the lower strap on down to the rail
-        via(cell, LI, MET1, *at(CLAMP_STRAP, 0))
-        box(MET1, CLAMP_STRAP - 0.2, -2.0, CLAMP_STRAP + 0.2, 2.0)
-    rect(cell, MET1, DUMMY_RIGHT + CLAMP_STRAP - 0.2, RAIL,
-         DUMMY_RIGHT + CLAMP_STRAP + 0.2, AXIS + CLAMP_DY)
+        # near output from the capacitor's bottom plate
+        box(MET3, CLAMP_LINE - 0.2, 2.3, CLAMP_LINE + 0.2, near)
+        via(cell, MET2, MET3, *at(CLAMP_LINE, near), 0.4)
+
+        # far output across the axis
+        wire(cell, MET2, [at(-CLAMP_LINE, CLAMP_BUS), at(-CLAMP_LINE, CLAMP_RISE)], 0.32)
+        via(cell, MET2, MET3, *at(-CLAMP_LINE, CLAMP_RISE), 0.4)
+        box(MET3, -CLAMP_LINE - 0.2, CLAMP_RISE, -CLAMP_LINE + 0.2, far)
+        via(cell, MET2, MET3, *at(-CLAMP_LINE, far), 0.4)
+
+        # shields, grounded level with the cascodes' ring strap
+        tie = CASCODE_Y - AXIS - CLAMP_DY
+        for u in (-CLAMP_SHIELD, CLAMP_SHIELD):
+            box(MET3, u - 0.2, CLAMP_RISE - 0.25, u + 0.2, -CLAMP_DY)
+            via(cell, MET1, MET3, *at(u, tie))
+        box(MET1, -CLAMP_SHIELD - 0.2, tie - 0.145, CLAMP_SHIELD + 0.2, tie + 0.145)
+
+        # ring to the dummy's ring
+        via(cell, LI, MET1, *at(0, CLAMP_RING))
+        box(MET1, -0.15, CLAMP_RING, 0.15, -6.2 - CLAMP_DY)
+
+    # The load's left dummy strap crosses XMKN in metal 3, so it is carried on
+    # over XMKP to load both clamps alike.
+    strap = LOAD_X - 2.925
+    rect(cell, MET3, strap - 0.2, AXIS + LOAD_HEAD, strap + 0.2, HEIGHT - 1.0)
+
+    # XMKN's ring down to the rail
+    ring = AXIS + CLAMP_DY - CLAMP_RING
+    for u in (-2.4, 0.0, 2.4):
+        via(cell, LI, MET1, DUMMY_RIGHT + u, ring)
+        rect(cell, MET1, DUMMY_RIGHT + u - 0.15, RAIL - 0.1, DUMMY_RIGHT + u + 0.15, ring)
+
+
+def draw_neutralization(lib, cell):
+    cap = device(lib, "cap_mim_m3_1", w=4.5, l=4.5)
+    for side in (1, -1):
+        y = AXIS + side * CLAMP_DY
+        cell.add(gdstk.Reference(cap, (NEUTRAL_X, y), x_reflection=side == -1))
+
+        # bottom plate onto the clamp's source bus
+        via(cell, MET2, MET3, NEUTRAL_X + NEUTRAL_TAP, y - side * CLAMP_BUS)
+
+        # top plate onto the gate bus of this half
+        bus = mirror(GATE_BUS) if side == 1 else GATE_BUS
+        rect(cell, MET4, GATE_RISER - 0.2, y, GATE_RISER + 0.2, bus)
+        via(cell, MET2, MET4, GATE_RISER, bus, 0.4, 0.4)
 
 
 # -----------------------------------------------------------------------------
@@ -351,6 +411,7 @@ def draw(lib):
     draw_pair(lib, cell)
     draw_tail(lib, cell, pins)
     draw_clamp(lib, cell)
+    draw_neutralization(lib, cell)
     draw_loads(lib, cell, pins)
 
     rails(cell, WIDTH)
