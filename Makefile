@@ -7,6 +7,7 @@ PYTHON  ?= python3
 BUILD   ?= build
 CONFIG  := signoff/dowchop.toml
 CORE    := signoff/dowchop_core.toml
+SLICER  := signoff/dowchop_slicer.toml
 CORNERS := tt,ss_cold,ss_hot,ff_hot
 SEED    ?= 7
 JOBS    ?= $(shell nproc)
@@ -28,18 +29,20 @@ all: build
 build: cosim synth gds
 
 # -----------------------------------------------------------------------------
-# Drawn core
+# Drawn core and slicer
 # -----------------------------------------------------------------------------
 
 gds:
 	BUILD=$(BUILD) $(PYTHON) layout/dowchop_core.py
+	BUILD=$(BUILD) $(PYTHON) layout/dowchop_slicer.py
 
-# The extracted netlist of the core is the one that the benches simulate.
+# The extracted netlist of the slicer is the one that the benches simulate.
 layout: build
 	signoff run $(CORE)
-	signoff extract $(CORE) dowchop_core
-	$(PYTHON) -m dowchop.pairs $(BUILD)/extracted/dowchop_core.spice
-	$(PYTHON) -m dowchop.layout_plot $(BUILD)/layout/dowchop_core.gds doc/plots/layout.png
+	signoff run $(SLICER)
+	signoff extract $(SLICER) dowchop_slicer
+	$(PYTHON) -m dowchop.pairs $(BUILD)/extracted/dowchop_slicer.spice xlane_xcore_ xlane_
+	$(PYTHON) -m dowchop.layout_plot $(BUILD)/layout/dowchop_slicer.gds doc/plots/layout.png dowchop_slicer
 	signoff run $(CONFIG) --only spec
 
 # -----------------------------------------------------------------------------
@@ -106,6 +109,7 @@ pending:
 
 signoff: build
 	signoff run $(CORE)
+	signoff run $(SLICER)
 	signoff run $(CONFIG)
 
 check: python-deps build tables test logic-benches datasheet pending signoff

@@ -1,8 +1,8 @@
 * ============================================================================
 * model.sp   block runs and chopped bisection for the model
 * ============================================================================
-* Included by dowchop.model_bench after the corner header, the extracted core,
-* the phase generator, the slicer, the kit cells and the sequencer.
+* Included by dowchop.model_bench after the corner header, the extracted
+* slicer, the kit cells and the sequencer.
 
 .param vcm=1.1
 .csparam vddc={vdd}
@@ -72,8 +72,8 @@ XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 
 
 .control
 set num_threads=1
-save v(dec) v(clk) v(xdut.xlane.xcore.poutp) v(xdut.xlane.xcore.poutn)
-+    v(xdut.xlane.xcore.xout_ap) v(xdut.xlane.xcore.xout_an) v(xdut.xlane.xcore.bp) v(xdut.xlane.xcore.bn)
+save v(dec) v(clk) v(xdut.xlane_xcore_poutp) v(xdut.xlane_xcore_poutn)
++    v(xdut.xlane_xcore_xout_ap) v(xdut.xlane_xcore_xout_an) v(xdut.xlane_xcore_bp) v(xdut.xlane_xcore_bn)
 echo "* model bench bisection steps" > model_steps.txt
 
 let period = 31.25n
@@ -95,7 +95,7 @@ stop when time > $&at
 resume
 delete all
 let last = length(v(dec)) - 1
-let plus0 = v(xdut.xlane.xcore.poutp)[last] - v(xdut.xlane.xcore.poutn)[last]
+let plus0 = v(xdut.xlane_xcore_poutp)[last] - v(xdut.xlane_xcore_poutn)[last]
 alter vstep dc = -3m
 
 let edge10 = first + 10 * period
@@ -110,7 +110,7 @@ stop when time > $&at
 resume
 delete all
 let last = length(v(dec)) - 1
-let minus0 = v(xdut.xlane.xcore.poutp)[last] - v(xdut.xlane.xcore.poutn)[last]
+let minus0 = v(xdut.xlane_xcore_poutp)[last] - v(xdut.xlane_xcore_poutn)[last]
 let gain0  = (plus0 - minus0) / 6m
 let center = -(plus0 + minus0) / (2 * gain0)
 let center_mv = center * 1e3

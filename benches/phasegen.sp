@@ -2,10 +2,7 @@
 * phasegen.sp   phase generator timing on its real loads at 32 MHz
 * ============================================================================
 
-.include ../spice/dowchop_inchop.spice
-.include ../spice/dowchop_outchop.spice
-.include ../spice/dowchop_strongarm.spice
-.include ../spice/dowchop_phasegen.spice
+.include $ROOT/spice/dowchop_slicer.spice
 
 * supply
 VDD   VDD    0 {vdd}
@@ -39,74 +36,59 @@ RPOLA POLAS  POLA 1k
 RPOLB POLBS  POLB 1k
 
 * ----------------------------------------------------------------------------
-* phase generator and its loads
+* slicer
 * ----------------------------------------------------------------------------
+* The phase generator drives its real loads, the core with the wires between
+* them. The input sits 20 mV apart about 1.1 V, so the StrongARM never stalls.
 
-XPG   CLK REQA REQB REQS CHOPR POLA POLB CS CSB CX CXB TAS TASB TAX TAXB
-+     TBS TBSB TBX TBXB RA RAB RB RBB SH SHB STB VDD 0 dowchop_phasegen
+VREF  VREFS  0 {vdd}
+IREF  VREFS  IREF 10u
+VEN   ENS    0 {vdd}
+REN   ENS    EN 1k
+VINP  INPS   0 1.11
+VINN  INNS   0 1.09
+RINP  INPS   INP 1k
+RINN  INNS   INN 1k
 
-* channels near 1.2 V, 20 mV apart so the StrongARM never stalls
-VLDP  LDPS   0 1.21
-VLDN  LDNS   0 1.19
-RLIP  LDPS   LIP 1k
-RLIN  LDNS   LIN 1k
-RLOP  LDPS   LOP 1k
-RLON  LDNS   LON 1k
-
-* input chopper, outputs held near its inputs
-XCHOP LIP LIN PINP PINN CS CSB CX CXB VDD 0 dowchop_inchop
-RPIP  PINP   LIP 10k
-RPIN  PINN   LIN 10k
-
-* output chopper and the StrongARM on the B plates
-XOUT  LOP LON BP BN TAS TASB TAX TAXB TBS TBSB TBX TBXB RA RAB RB RBB SH SHB
-+     VDD 0 dowchop_outchop
-XLATCH BP BN STB SETN RSTN VDD 0 dowchop_strongarm
-
-* wire loads as in the core
-CWPI1 PINP   0 5f
-CWPI2 PINN   0 5f
-CWPO1 LOP    0 10f
-CWPO2 LON    0 10f
-CWB1  BP     0 4f
-CWB2  BN     0 4f
-CWL1  SETN   0 3f
-CWL2  RSTN   0 3f
-CWC1  CS     0 6f
-CWC2  CSB    0 6f
-CWC3  CX     0 6f
-CWC4  CXB    0 6f
-CWT1  TAS    0 4f
-CWT2  TASB   0 4f
-CWT3  TAX    0 4f
-CWT4  TAXB   0 4f
-CWT5  TBS    0 4f
-CWT6  TBSB   0 4f
-CWT7  TBX    0 4f
-CWT8  TBXB   0 4f
-CWR1  RA     0 4f
-CWR2  RAB    0 4f
-CWR3  RB     0 4f
-CWR4  RBB    0 4f
-CWS1  SH     0 4f
-CWS2  SHB    0 4f
-CWST  STB    0 8f
+XDUT  INP INN IREF EN CLK REQA REQB REQS CHOPR POLA POLB DEC VDD 0 dowchop_slicer
+CWDEC DEC    0 10f
 
 * chop latch starts in state 1, as after cycle 1
-.ic v(xpg.ln)={vdd} v(xpg.lq)={vdd} v(xpg.lqb)=0
+.ic v(xdut.xlane.xphase.ln)={vdd} v(xdut.xlane.xphase.lq)={vdd} v(xdut.xlane.xphase.lqb)=0
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(cs) v(csb) v(cx) v(cxb) v(tas) v(tasb) v(tax) v(taxb)
-+    v(tbs) v(tbsb) v(tbx) v(tbxb) v(ra) v(rab) v(rb) v(rbb) v(sh) v(shb) v(stb)
+save v(vdd) v(clk)
++    v(xdut.xlane.cs) v(xdut.xlane.csb) v(xdut.xlane.cx) v(xdut.xlane.cxb) v(xdut.xlane.tas)
++    v(xdut.xlane.tasb) v(xdut.xlane.tax) v(xdut.xlane.taxb) v(xdut.xlane.tbs) v(xdut.xlane.tbsb)
++    v(xdut.xlane.tbx) v(xdut.xlane.tbxb) v(xdut.xlane.ra) v(xdut.xlane.rab) v(xdut.xlane.rb)
++    v(xdut.xlane.rbb) v(xdut.xlane.sh) v(xdut.xlane.shb) v(xdut.xlane.stb)
 * four decisions and the share and strobe of the last
 tran 20p 300n 0 20p
 
-* figures from python3 -m dowchop.phases
+* figures from python3 -m dowchop.phases, under the phase generator's own names
+let cs = v(xdut.xlane.cs)
+let csb = v(xdut.xlane.csb)
+let cx = v(xdut.xlane.cx)
+let cxb = v(xdut.xlane.cxb)
+let tas = v(xdut.xlane.tas)
+let tasb = v(xdut.xlane.tasb)
+let tax = v(xdut.xlane.tax)
+let taxb = v(xdut.xlane.taxb)
+let tbs = v(xdut.xlane.tbs)
+let tbsb = v(xdut.xlane.tbsb)
+let tbx = v(xdut.xlane.tbx)
+let tbxb = v(xdut.xlane.tbxb)
+let ra = v(xdut.xlane.ra)
+let rab = v(xdut.xlane.rab)
+let rb = v(xdut.xlane.rb)
+let rbb = v(xdut.xlane.rbb)
+let sh = v(xdut.xlane.sh)
+let shb = v(xdut.xlane.shb)
+let stb = v(xdut.xlane.stb)
 set filetype=binary
-write phasegen.raw v(vdd) v(clk) v(cs) v(csb) v(cx) v(cxb) v(tas) v(tasb)
-+    v(tax) v(taxb) v(tbs) v(tbsb) v(tbx) v(tbxb) v(ra) v(rab) v(rb) v(rbb)
-+    v(sh) v(shb) v(stb)
+write phasegen.raw v(vdd) v(clk) cs csb cx cxb tas tasb tax taxb tbs tbsb tbx tbxb
++    ra rab rb rbb sh shb stb
 .endc
 
 .end

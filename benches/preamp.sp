@@ -31,10 +31,11 @@ RLO   LOS   LO 1k
 * CLK low and REQB high hold the slicer in h3 at the operating point: the
 * input chopper straight (chop latch closed, set by nodeset), pair B tracking
 * straight onto the StrongARM inputs, pair A holding, share open, StrongARM
-* in reset. The transient then raises CLK for 4 ns; on its fall the phase
-* generator resets pair B and tracks again, as in operation.
+* in reset. The transient then raises CLK for a high half of the clock; on
+* its fall the phase generator resets pair B and tracks again, as in
+* operation.
 
-VCLK  CLKS  0 PWL(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0)
+VCLK  CLKS  0 PWL(0 0 1n 0 1.1n {vdd} 16.625n {vdd} 16.725n 0)
 RCLK  CLKS  CLK 1k
 
 XDUT INP INN IREF HI CLK LO HI LO LO LO LO DEC VDD 0 dowchop_slicer
@@ -102,16 +103,16 @@ print gain raw_offset_mv
 * Track settling from a reset pair with the input already applied, as in
 * operation. The window is 12 ns, the shortest track window over the corners,
 * counted from the track edge that follows the reset pulse.
-tran 10p 100n 0 10p
+tran 10p 110n 0 10p
 let plate = v(xdut.xlane.xcore.bp) - v(xdut.xlane.xcore.bn)
 let half_vdd = vddc / 2
-meas tran track_start when v(xdut.xlane.tbs)=half_vdd rise=1 td=5n
+meas tran track_start when v(xdut.xlane.tbs)=half_vdd rise=1 td=16n
 let window_end = track_start + 12n
 meas tran plate_start find plate at=track_start
-meas tran plate_final find plate at=100n
+meas tran plate_final find plate at=110n
 meas tran plate_window find plate at=window_end
 let plate_63 = plate_start + 0.632*(plate_final - plate_start)
-meas tran time_63 when plate=plate_63 rise=1 td=5n
+meas tran time_63 when plate=plate_63 rise=1 td=16n
 let tau_ns = (time_63 - track_start)/1n
 let settled_fraction = (plate_window - plate_start)/(plate_final - plate_start)
 print tau_ns settled_fraction

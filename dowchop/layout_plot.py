@@ -55,6 +55,6 @@ def plot(gds, png, cell_name="dowchop_core"):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: python3 -m dowchop.layout_plot GDS PNG")
-    sys.exit(plot(sys.argv[1], sys.argv[2]))
+    if len(sys.argv) not in (3, 4):
+        raise SystemExit("usage: python3 -m dowchop.layout_plot GDS PNG [CELL]")
+    sys.exit(plot(*sys.argv[1:]))

@@ -6,7 +6,7 @@
 """Model bench of the slicer, run by signoff as a command.
 
 Run as ``python3 -m dowchop.model_bench`` from the project's root with the
-SIGNOFF_* variables of a run set. One ngspice run of the extracted core holds
+SIGNOFF_* variables of a run set. One ngspice run of the extracted slicer holds
 the block runs with static switch drives and the chopped bisection, so both
 see one mismatch draw. The block parameters go to a file that the
 real-number model reads, and the model runs the same bisection.
@@ -48,9 +48,9 @@ RESET = 1.0e-9
 TRACK_OFF = 0.3e-9
 
 NETS = {
-    "pout": ("v(xdut.xlane.xcore.poutp)", "v(xdut.xlane.xcore.poutn)"),
-    "plate_a": ("v(xdut.xlane.xcore.xout_ap)", "v(xdut.xlane.xcore.xout_an)"),
-    "plate_b": ("v(xdut.xlane.xcore.bp)", "v(xdut.xlane.xcore.bn)"),
+    "pout": ("v(xdut.xlane_xcore_poutp)", "v(xdut.xlane_xcore_poutn)"),
+    "plate_a": ("v(xdut.xlane_xcore_xout_ap)", "v(xdut.xlane_xcore_xout_an)"),
+    "plate_b": ("v(xdut.xlane_xcore_bp)", "v(xdut.xlane_xcore_bn)"),
 }
 
 
@@ -281,20 +281,12 @@ def read_bisections(text, center_mv=None):
 # Runs
 # -----------------------------------------------------------------------------
 
-def slicer_without_includes(root):
-    """The slicer netlist with its includes dropped, since the core comes extracted."""
-    lines = (Path(root) / "spice" / "dowchop_slicer.spice").read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lower().startswith(".include")) + "\n"
-
-
 def write_deck(folder, root, header, netlist, pdk_root):
     folder, root = Path(folder), Path(root)
-    (folder / "slicer.spice").write_text(slicer_without_includes(root))
     cosim = (root / "benches" / "dowchop_seq_cosim.spice").read_text()
     (folder / "sequencer.spice").write_text(cosim.replace("$ROOT", str(root)))
     cells = Path(pdk_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    includes = [header, netlist, cells, root / "spice" / "dowchop_phasegen.spice",
-                folder / "slicer.spice", folder / "sequencer.spice", root / "benches" / "model.sp"]
+    includes = [header, netlist, cells, folder / "sequencer.spice", root / "benches" / "model.sp"]
     for path in includes:
         if not Path(path).is_file():
             raise MeasureError(f"{path} is missing")

@@ -5,10 +5,12 @@
 
 """Wiring capacitance of each mirrored pair of nets in the extracted core.
 
-Run as ``python3 -m dowchop.pairs NETLIST``. Each net's total is the sum of
-every extracted capacitor on it. The coupling of the strobe and of the pair
-drives onto each plate is printed too, because a drive that couples more to
-one side than to the other is an input offset.
+Run as ``python3 -m dowchop.pairs NETLIST [CORE [LANE]]``. Each net's total
+is the sum of every extracted capacitor on it. The coupling of the strobe and
+of the pair drives onto each plate is printed too, because a drive that
+couples more to one side than to the other is an input offset. In a flat
+extraction of the slicer the core's nets carry the prefix CORE (XLANE_XCORE_),
+and LANE (XLANE_) adds a table of the complementary phase drives.
 """
 
 from __future__ import annotations
@@ -29,6 +31,9 @@ PAIRS = (
 
 DRIVES = ("STB", "TAS", "TASB", "TAX", "TAXB", "TBS", "TBSB", "TBX", "TBXB",
           "RA", "RAB", "RB", "RBB", "SH", "SHB")
+
+PHASE_PAIRS = (("CS", "CSB"), ("CX", "CXB"), ("TAS", "TASB"), ("TAX", "TAXB"), ("TBS", "TBSB"),
+               ("TBX", "TBXB"), ("RA", "RAB"), ("RB", "RBB"), ("SH", "SHB"))
 
 SUFFIX = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
 
@@ -59,27 +64,36 @@ def wiring(path):
     return totals, couplings
 
 
+def pair_table(totals, pairs, prefix, heading):
+    """Markdown rows of each pair's totals and difference; raises when a net is missing."""
+    rows = [f"| {heading} | P side (fF) | N side (fF) | Difference (fF) |", "|---|---|---|---|"]
+    for positive, negative in pairs:
+        first, second = prefix + positive, prefix + negative
+        if first not in totals or second not in totals:
+            raise MeasureError(f"no extracted capacitance on {first} or {second}")
+        p, n = totals[first] * 1e15, totals[second] * 1e15
+        rows.append(f"| {positive}/{negative} | {p:.3f} | {n:.3f} | {p - n:+.3f} |")
+    return rows
+
+
 def main(argv):
-    if len(argv) != 1:
-        raise SystemExit("usage: python3 -m dowchop.pairs NETLIST")
+    if not 1 <= len(argv) <= 3:
+        raise SystemExit("usage: python3 -m dowchop.pairs NETLIST [CORE [LANE]]")
+    core = argv[1].upper() if len(argv) > 1 else ""
     try:
         totals, couplings = wiring(argv[0])
+        rows = pair_table(totals, PAIRS, core, "Nets")
+        if len(argv) > 2:
+            rows += [""] + pair_table(totals, PHASE_PAIRS, argv[2].upper(), "Drives")
     except (MeasureError, OSError, ValueError) as error:
         print(f"{argv[0]}: {error}", file=sys.stderr)
         return 1
-    print("| Nets | P side (fF) | N side (fF) | Difference (fF) |")
-    print("|---|---|---|---|")
-    for positive, negative in PAIRS:
-        if positive not in totals or negative not in totals:
-            print(f"{argv[0]}: no extracted capacitance on {positive} or {negative}", file=sys.stderr)
-            return 1
-        p, n = totals[positive] * 1e15, totals[negative] * 1e15
-        print(f"| {positive}/{negative} | {p:.3f} | {n:.3f} | {p - n:+.3f} |")
+    print("\n".join(rows))
     print()
     print("| Drive | onto BP (fF) | onto BN (fF) | onto AP (fF) | onto AN (fF) |")
     print("|---|---|---|---|---|")
     for drive in DRIVES:
-        row = [couplings.get(tuple(sorted((drive, net))), 0.0) * 1e15
+        row = [couplings.get(tuple(sorted((core + drive, core + net))), 0.0) * 1e15
                for net in ("BP", "BN", "XOUT_AP", "XOUT_AN")]
         print(f"| {drive} | " + " | ".join(f"{entry:.3f}" for entry in row) + " |")
     return 0

@@ -41,3 +41,19 @@ def test_missing_pair_net_fails(tmp_path, capsys):
     netlist = tmp_path / "half.spice"
     netlist.write_text("Cw0 BP VSS 1f\n")
     assert pairs.main([str(netlist)]) == 1
+
+
+SLICER = Path(__file__).parent / "cases" / "pairs_slicer.spice"
+
+
+def test_slicer_prefixes_find_core_and_phase_pairs(capsys):
+    assert pairs.main([str(SLICER), "xlane_xcore_", "xlane_"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "| BP/BN | 2.300 | 2.100 | +0.200 |" in lines
+    assert "| CS/CSB | 6.000 | 6.500 | -0.500 |" in lines
+    assert "| SH/SHB | 5.000 | 4.500 | +0.500 |" in lines
+    assert "| STB | 0.300 | 0.100 | 0.000 | 0.000 |" in lines
+
+
+def test_slicer_without_its_prefix_fails():
+    assert pairs.main([str(SLICER)]) == 1
