@@ -25,5 +25,8 @@ XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 
 .control
 save v(dec) v(vdd) v(xdut.xlane.stb)
 tran 20p 0.51u 0 400p
-write delay.raw v(dec) v(vdd) v(xdut.xlane.stb)
+
+* under one name on the schematic and the flat extraction
+let stb = v(xdut.xlane.stb)
+write delay.raw v(dec) v(vdd) stb
 .endc

@@ -25,5 +25,10 @@ XSEQ CLK RST_N TEST PHASE DEC REQA REQB REQS CHOPR POLA POLB SYM SYM_VALID VDDD 
 .control
 save v(dec) v(vdd) v(xdut.xlane.stb) v(xdut.xlane.xcore.bp) v(xdut.xlane.xcore.bn)
 tran 20p 0.385u 0 400p
-write offset.raw v(dec) v(vdd) v(xdut.xlane.stb) v(xdut.xlane.xcore.bp) v(xdut.xlane.xcore.bn)
+
+* under one name on the schematic and the flat extraction
+let stb = v(xdut.xlane.stb)
+let bp  = v(xdut.xlane.xcore.bp)
+let bn  = v(xdut.xlane.xcore.bn)
+write offset.raw v(dec) v(vdd) stb bp bn
 .endc

@@ -61,12 +61,12 @@ XRCH  CM CM CHP CHN HI LO LO HI VDD 0 dowchop_inchop
 VCHP  CHP   0 {vcm-1m}
 VCHN  CHN   0 {vcm-1m}
 
-* sampling switch at the output common mode
-BCMO  CMO   0 V=0.5*(V(xdut.xlane.xcore.poutp)+V(xdut.xlane.xcore.poutn))
-BTRP  TRPS  0 V=V(CMO)-1m
-BTRN  TRNS  0 V=V(CMO)-1m
+* Sampling switch at the output common mode, set from a first operating
+* point. The copy has constant drives, so the transient leaves it alone.
+VCMO  CMO   0 DC {vcm}
+VOFS  TRPS  CMO DC -1m
 VTRP  TRP   TRPS 0
-VTRN  TRN   TRNS 0
+VTRN  TRN   TRPS 0
 XRTR  CMO CMO TRP TRN LO HI LO HI HI LO LO HI LO HI LO HI LO HI
 +     VDD 0 dowchop_outchop
 
@@ -76,7 +76,10 @@ save v(xdut.xlane.xcore.poutp) v(xdut.xlane.xcore.poutn) v(xdut.xlane.xcore.bp) 
 +    v(xdut.xlane.tbs) v(xtail.tail) v(xtail.tailx)
 +    i(vchp) i(vtrp) v(cmo)
 
-* operating point
+* operating point, then again with the copy at the output common mode
+op
+let out_cm = 0.5*(v(xdut.xlane.xcore.poutp)+v(xdut.xlane.xcore.poutn))
+alter vcmo dc = $&out_cm
 op
 let out_cm_v = 0.5*(v(xdut.xlane.xcore.bp)+v(xdut.xlane.xcore.bn))
 let ron_chop_kohm = 1e-3/i(vchp)/1e3
@@ -103,7 +106,7 @@ print gain raw_offset_mv
 * Track settling from a reset pair with the input already applied, as in
 * operation. The window is 12 ns, the shortest track window over the corners,
 * counted from the track edge that follows the reset pulse.
-tran 10p 110n 0 10p
+tran 10p 115n 0 20p
 let plate = v(xdut.xlane.xcore.bp) - v(xdut.xlane.xcore.bn)
 let half_vdd = vddc / 2
 meas tran track_start when v(xdut.xlane.tbs)=half_vdd rise=1 td=16n

@@ -100,8 +100,7 @@ def main(argv):
         levels = stimulus.OFFSET_LEVELS
         decided = decisions(time, plot["dec"], high, len(stimulus.decision_levels(levels)))
         figures = offset_figures(levels, decided)
-        held = held_differences(time, plot["xdut.xlane.stb"], plot["xdut.xlane.xcore.bp"] - plot["xdut.xlane.xcore.bn"],
-                                high, len(decided))
+        held = held_differences(time, plot["stb"], plot["bp"] - plot["bn"], high, len(decided))
         offset, gain = prelatch_offset(levels, held)
         print(f"* decisions {''.join(map(str, decided))}")
         print(f"prelatch_offset_mv = {offset * 1e3:.4f}")
@@ -109,7 +108,7 @@ def main(argv):
         print(f"within_1mv = {figures[1000]}")
         print(f"within_0p3mv = {figures[300]}")
     else:
-        delays = strobe_delays(time, plot["xdut.xlane.stb"], plot["dec"], high, stimulus.DELAY_LEVELS)
+        delays = strobe_delays(time, plot["stb"], plot["dec"], high, stimulus.DELAY_LEVELS)
         rise, fall = max(delays["rise"]), max(delays["fall"])
         print(f"rise_ns = {rise * 1e9:.4f}")
         print(f"fall_ns = {fall * 1e9:.4f}")

@@ -101,6 +101,7 @@ SIZES = {
     "inv":    (0.42, 0.84, 0.15),
     "drv":    (1.26, 2.52, 0.15),
     "slow":   (0.42, 0.42, 1.0),
+    "delay":  (0.42, 0.42, 0.6),
     "slower": (0.42, 0.42, 1.6),
     "nand2":  (0.64, 0.84, 0.15),
     "nand3":  (0.84, 0.84, 0.15),
@@ -110,7 +111,7 @@ SIZES = {
 }
 COLUMNS = {"nand2": 2, "nand3": 3, "nor2": 2, "nor3": 3}
 PORTS = {
-    "inv": "A Y", "drv": "A Y", "slow": "A Y", "slower": "A Y",
+    "inv": "A Y", "drv": "A Y", "slow": "A Y", "delay": "A Y", "slower": "A Y",
     "nand2": "A B Y", "nand3": "A B C Y", "nor2": "A B Y", "nor3": "A B C Y",
     "tg": "A Y EN ENB",
 }
@@ -209,7 +210,7 @@ class Template:
         self.gate_line(0)
         self.lane("Y", [(x, self.middle("n")), (x, self.middle("p"))],
                   DRIVE if self.kind == "drv" else LANE)
-        if self.kind in ("slow", "slower"):
+        if self.kind in ("slow", "delay", "slower"):
             self.pin("A", 0.0, PIN_Y)
         elif inner:
             self.pin("A", x - 0.5, PIN_Y, stub_from=0.0)
@@ -296,10 +297,10 @@ GATES = [
     # clock, reset pulse and track gating
     ("XICKB", "inv",    "lower", ("RA", -32.85),  False, "CLK CKB"),
     ("XICK",  "inv",    "lower", None,            False, "CKB CK"),
-    ("XD1",   "slow",   "lower", None,            False, "CKB D1"),
-    ("XD2",   "slow",   "lower", None,            False, "D1 D2"),
-    ("XD3",   "slow",   "lower", None,            False, "D2 D3"),
-    ("XD4",   "slow",   "lower", None,            False, "D3 CKBD"),
+    ("XD1",   "delay",  "lower", None,            False, "CKB D1"),
+    ("XD2",   "delay",  "lower", None,            False, "D1 D2"),
+    ("XD3",   "delay",  "lower", None,            False, "D2 D3"),
+    ("XD4",   "delay",  "lower", None,            False, "D3 CKBD"),
     ("XPUL",  "nand2",  "lower", None,            False, "CKB D3 PULN"),
     ("XTB",   "nand3",  "lower", None,            False, "CKB CKBD REQB TBN"),
     ("XTA",   "nand3",  "lower", None,            False, "CKB CKBD REQA TAN"),

@@ -21,11 +21,17 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=2.84 ps
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 .ends dowchop_pg_drv
 
-* long-channel inverter for the reset-pulse delay line, about 0.25 ns a stage at tt
+* long-channel inverter for the break-before-make sense
 .subckt dowchop_pg_slow A Y VDD VSS
 XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends dowchop_pg_slow
+
+* reset-pulse delay line
+.subckt dowchop_pg_delay A Y VDD VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends dowchop_pg_delay
 
 * longer still, for the chopper's break-before-make sense
 .subckt dowchop_pg_slower A Y VDD VSS
@@ -88,10 +94,10 @@ XIPLA  POLA  POLAB VDD VSS dowchop_pg_inv
 XIPLB  POLB  POLBB VDD VSS dowchop_pg_inv
 
 * reset pulse, one delay line for both pairs so their resets last equally long
-XD1 CKB D1   VDD VSS dowchop_pg_slow
-XD2 D1  D2   VDD VSS dowchop_pg_slow
-XD3 D2  D3   VDD VSS dowchop_pg_slow
-XD4 D3  CKBD VDD VSS dowchop_pg_slow
+XD1 CKB D1   VDD VSS dowchop_pg_delay
+XD2 D1  D2   VDD VSS dowchop_pg_delay
+XD3 D2  D3   VDD VSS dowchop_pg_delay
+XD4 D3  CKBD VDD VSS dowchop_pg_delay
 XPUL CKB D3 PULN VDD VSS dowchop_pg_nand2
 
 * pair resets, after the share is sensed off so no reset shorts a shared pair
