@@ -9,14 +9,16 @@ dowchop design review rows
 1. Faults of the plan
 =====================
 
-Three reviews of the plan found the faults below before any simulation of
+Five reviews of the plan found the faults below before any simulation of
 the parts they concern. The first (R1 to R10) hunted ordinary operation,
 limits and mode changes, and budgets. The second (S1, S2) came later, and the
 third (L1 to L4) read the plan for the drawn core and the NAND SR latch. Rows
-N1 and N2 are repairs of the first cut that the third review asked for. Each
-row gives the failing case, its severity, the fix taken and the test or run
-that covers it. Figures name the run that made them, and say whether they come
-from the schematic or the extracted core.
+N1 and N2 are repairs of the first cut that the third review asked for. The
+fourth (P1 to P5) read the plan for the drawn slicer, the drop-in macro and
+the RSSI bank, and the fifth (B1, B2) the redesigned bank. Each row gives the
+failing case, its severity, the fix taken and the test or run that covers
+it. Figures name the run that made them, and say whether they come from the
+schematic or the extracted core or slicer.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +214,63 @@ from the schematic or the extracted core.
        section 3). The whole ``.ci/run`` on a clean clone of commit 3bbc0c8
        took 12.8 minutes on 8 cores with the extracted core, the model
        bench at every corner and the sequencer's flow in it.
+   * - P1
+     - With ALIGN high and the input 3 to 5 clocks off, every vote of an
+       alternating preamble ties or keeps its sign, so an aligner driven by
+       changes of the vote never moves the slot counter.
+     - product failure
+     - Events come from changes between consecutive raw decisions inside a
+       vote window, by their position, and the preamble is at least 24
+       symbols.
+     - Not built yet: the symbol alignment comes with the drop-in macro
+       (signoff/pending, dowchop_macro).
+   * - P2
+     - With EN low and CLK running, the clocked flops and the phase
+       generator's clock path draw 15 to 20 times the 1 uA idle budget.
+     - blocks the power-down row
+     - A kit clock gate at the macro's clock entry stops the sequencer and
+       the phase generator while EN is low.
+     - Not built yet: the clock gate and the idle-current run come with the
+       macro (signoff/pending, dowchop_macro). The bias leaf already holds
+       NB at VSS while EN is low.
+   * - P3, P4
+     - The input choppers of the far lanes draw a current through the RSSI
+       ladder, and the reference source impedance compresses the taps.
+     - blocks the bank's rows
+     - The bank was redesigned around the lane's input current at its sample
+       instant (rows B1 and B2).
+     - Not built yet (signoff/pending, dowchop_bank).
+   * - P5
+     - Four drawn slicers each with their own reference branch would share
+       IREF five ways, so each tail would carry 8 uA instead of 40 uA.
+     - product failure
+     - The reference branch left the preamplifier for a bias leaf. The lane
+       (core and phase generator) has an NB pin and no reference branch, and
+       the slicer is one bias leaf and one lane.
+     - LVS of the drawn slicer against spice/dowchop_slicer.spice, and the
+       gain row on its extraction: 15.10 at ss_cold, 12.85 at tt, the same
+       as the core with its own reference branch (preamp bench, extracted
+       slicer, commit 73abe73).
+   * - B1
+     - A lane far from its threshold draws its input current at the sample
+       instant through the shared RSSI source and ladder, and moves the top
+       threshold by 2.66 mV at ss_cold.
+     - blocks the threshold row
+     - A clamp across the preamplifier outputs. It is 32/0.5 rather than
+       2/0.5, and 40 fF of neutralization from each input to the opposite
+       output was added, because the planned clamp gave 0.93 uA at ss_hot
+       (dowchop design faults, section 17).
+     - Row input_current on the extracted slicer: 0.284 uA at ss_hot against
+       0.2 uA, out of reach after three recorded attempts and listed in
+       signoff/pending; 0.132 at ss_cold, 0.068 at tt and 0.063 at ff_hot.
+       The locked rows stay met on the same netlist.
+   * - B2
+     - The ladder's wiring resistance moves the taps, and capacitance-only
+       extraction cannot see it.
+     - product failure
+     - Links inside each unit, feeds under 1 Ohm, resistances printed by the
+       layout script and added to the threshold bench.
+     - Not built yet (signoff/pending, dowchop_bank).
 
 2. Decode alignment
 ===================

@@ -275,3 +275,66 @@ netlist, and with it the mismatch draw of each sample: the raw offset of
 sample 1 at ss_cold is +0.28 mV at commit d6e785f, -0.55 mV at fc26035 and
 -0.66 mV at 96a7be1 (``make mc``). The 38 of 40 of the stretch row is one
 draw of 40 samples, met without margin (entry 11).
+
+17. Input current at the sample instant above 0.2 uA at ss_hot
+===============================================================
+
+The RSSI bank needs each lane to draw at most 0.2 uA into either input at
+the instant its track switch opens, with its input 25 to 150 mV from the
+threshold and a 1 kOhm source (row input_current). The planned clamp of two
+diode-connected 2/0.5 lvt devices across the preamplifier outputs gave
+0.34 uA at ss_hot and 0.23 uA at ss_cold on the schematic, and 0.93 uA at
+ss_hot on an extraction of the slicer drawn with that clamp and the first
+drawn phase generator (a scratch assembly of commits 60c35ea and 51b6dad).
+Two terms remained. At
+50 mV the output is not clamped, and its settling tail couples into the
+gates through the pair's gate-drain capacitance. At 100 and 150 mV the
+conducting input device sits in triode behind the clamp, because its drain
+falls to the tail node, and most of the current flows into both inputs.
+
+Runs on the schematic with the clamp width and an ideal neutralization
+capacitor as parameters (not committed) gave 0.28 to 0.33 uA at ss_hot for
+a clamp of W = 4 to 16 alone and 0.30 uA for 40 to 100 fF of neutralization
+alone. Together, a 32/0.5 clamp and 40 fF from each input to the opposite
+output gave 0.15 uA. These were taken into the slicer, with kit MIM
+capacitors of 4.5 x 4.5 um (0.164 uA at ss_hot on the schematic, commit
+b7676c3). On the extracted slicer they gave 0.41 uA at ss_hot, because the
+drawn phase generator had shortened the track window (entry 18). With the
+shorter reset delay line the extracted slicer gives 0.284 uA at ss_hot,
+0.132 at ss_cold, 0.068 at tt and 0.063 at ff_hot (``signoff sim`` of
+input_current at commit 73abe73, extracted slicer). The row stays
+open with that figure. A clamp of two PMOS diodes, each in a well tied to
+its source, would limit the output near |Vtp| and keep the conducting
+device out of triode; it is the next lever for the bank.
+
+18. Drawn phase generator shortened the track window
+=====================================================
+
+The first extraction of the slicer with the drawn phase generator made
+every slow path of the phase generator 1.7 times slower than the schematic:
+the reset pulse of pair B grew from 1.31 to 2.18 ns at tt and to 3.10 ns at
+ss_cold, and the track window fell from 13.5 to 11.7 ns at tt and to 9.5 ns
+at ss_cold. The long-channel inverters of the reset delay line (W/L =
+0.42/1) drive about 7 fF of gate each, and the drawn wiring adds 3.5 to
+5.4 fF to each of their nets, with a part of it coupled to the clock. The
+four delay-line inverters are now a cell of their own with L = 0.6, and the
+break-before-make sense inverters keep L = 1. On the extracted slicer the
+track window is 13.4 ns at tt and 11.9 ns at ss_cold, the reset of pair B
+1.05 ns at tt and 0.81 ns at ff_hot, and every gap stays at or above
+0.48 ns at ff_hot. A length of 0.5 or 0.8 did not fit the drawn row. The
+reset of pair A starts only once the share is sensed off, so it is 0.31 ns
+at ff_hot. The reset switch is no weaker than the track switch (1.35 kOhm at
+ff_hot in the preamplifier bench) and shorts two plates of about 80 fF each,
+so 0.31 ns is still more than five time constants.
+
+19. Preamplifier bench stopped at its last time point
+======================================================
+
+Once its transient grew to 115 ns so that the clock stays high for a whole
+half-cycle, the preamplifier bench failed at its very last point with
+'timestep too small' on a source branch, at some corners and not others,
+and only in the HSPICE compatibility mode in which the sign-off tool runs
+ngspice. Moving the end time or turning behavioural sources into linear
+ones only moved the failure to another corner. The switch-resistance copy
+now takes a constant drive, set from a first operating point, and the
+transient's largest step is 20 ps, which passes at all four corners.

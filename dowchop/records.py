@@ -6,8 +6,8 @@
 """Figures of finished runs under build/, kept as small committed CSV files.
 
 Run as ``python3 -m dowchop.records KIND SOURCE --commit HASH --command CMD
---out CSV``. KIND is one of mc, strongarm, corners, testmode, signoff and
-signoff_runs. Every record starts with comment lines giving the kind, the
+--out CSV``. KIND is one of mc, strongarm, input_current, corners, testmode,
+signoff and signoff_runs. Every record starts with comment lines giving the kind, the
 source folder, the command that made the runs and the commit it ran on.
 """
 
@@ -48,6 +48,8 @@ CORNER_FIGURES = {
     "latch_memory": ("shift_mv", "input_shift_mv"),
     "decode":       ("errors", "symbols"),
 }
+INPUT_CURRENT_FIGURES = tuple(f"{side}_{level}mv_ua" for level in (25, 50, 100, 150)
+                              for side in ("higher", "lower")) + ("max_ua",)
 TESTMODE_FIGURES = {"0": "threshold_phase0_mv", "1": "threshold_phase1_mv",
                     "chop": "threshold_chopped_mv"}
 
@@ -143,6 +145,10 @@ def collect_mc(source):
 
 def collect_strongarm(source):
     return collect_samples(source, STRONGARM_FIGURES)
+
+
+def collect_input_current(source):
+    return collect_samples(source, INPUT_CURRENT_FIGURES)
 
 
 # -----------------------------------------------------------------------------
@@ -382,6 +388,7 @@ def collect_signoff_runs(source):
 KINDS = {
     "mc":           collect_mc,
     "strongarm":    collect_strongarm,
+    "input_current": collect_input_current,
     "corners":      collect_corners,
     "testmode":     collect_testmode,
     "signoff":      collect_signoff,

@@ -362,3 +362,29 @@ def test_flow_run_that_failed_before_its_figures_fails(tmp_path):
     (run / "command.log").write_text("flow: ORFS failed or timed out, see build/flow/flow.log\n")
     with pytest.raises(RecordError, match="flow/tt: the run printed no figure"):
         records.collect("signoff_runs", tmp_path, "make check", "195f1f9")
+
+
+# -----------------------------------------------------------------------------
+# Input current at each corner
+# -----------------------------------------------------------------------------
+
+def input_current_post(scale):
+    lines = [f"{side}_{level}mv_ua = {scale * level / 100 * (1 if side == 'higher' else -0.5)}"
+             for level in (25, 50, 100, 150) for side in ("higher", "lower")]
+    return "\n".join(lines + [f"max_ua = {scale * 1.5}"]) + "\n"
+
+
+def test_input_current_record_keeps_every_corner(tmp_path):
+    make_run(tmp_path, "tt", post=input_current_post(0.1))
+    make_run(tmp_path, "ss_hot", post=input_current_post(0.2))
+    _, rows = parse(records.collect("input_current", tmp_path, "signoff sim", "73abe73")[0])
+    assert [row["corner"] for row in rows] == ["ss_hot", "tt"]
+    assert float(rows[0]["max_ua"]) == pytest.approx(0.3)
+    assert float(rows[1]["lower_150mv_ua"]) == pytest.approx(-0.075)
+
+
+def test_input_current_record_without_its_worst_fails(tmp_path):
+    post = input_current_post(0.1).replace("max_ua", "worst_ua")
+    make_run(tmp_path, "tt", post=post)
+    with pytest.raises(RecordError):
+        records.collect("input_current", tmp_path, "signoff sim", "73abe73")
