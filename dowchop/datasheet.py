@@ -55,7 +55,7 @@ COLUMNS = {
 }
 
 # netlists behind the rows of the sign-off run
-SLICER = "extracted core, schematic phase generator, sequencer RTL in d_cosim"
+SLICER = "extracted slicer, sequencer RTL in d_cosim"
 NETLISTS = {
     ("dowchop", "decode_typ"):     SLICER,
     ("dowchop", "decode"):         SLICER,
@@ -64,13 +64,15 @@ NETLISTS = {
     ("dowchop", "offset"):         SLICER,
     ("dowchop", "offset_stretch"): SLICER,
     ("dowchop", "testmode"):       SLICER,
-    ("dowchop", "supply"):         "extracted core, schematic phase generator, sequencer as kit cells",
-    ("dowchop", "noise"):          "extracted core",
-    ("dowchop", "gain"):           "extracted core",
+    ("dowchop", "supply"):         "extracted slicer, sequencer as kit cells",
+    ("dowchop", "noise"):          "extracted slicer, phases held",
+    ("dowchop", "gain"):           "extracted slicer, phases held",
     ("dowchop", "logic_reset"):    "sequencer RTL in Icarus",
-    ("dowchop", "tester_readout"): "tester model at the noise estimate of the extracted core",
+    ("dowchop", "tester_readout"): "tester model at the noise estimate of the extracted slicer",
+    ("dowchop", "input_current"):  SLICER,
     ("dowchop", "latch_memory"):   "schematic StrongARM and SR latch, extracted wire loads",
-    ("dowchop_core", "delay"):     "extracted core",
+    ("dowchop_core", "delay"):     "extracted core, schematic bias leaf and phase generator",
+    ("dowchop_slicer", "delay"):   "extracted slicer",
 }
 STRONGARM_NETLIST = "schematic StrongARM and SR latch with extracted wire loads"
 FLOW_NETLIST = "routed sequencer, kit cells with the wiring extracted by the flow"
@@ -300,6 +302,8 @@ def characteristics_table(signoff, runs):
         ("Strobe to DEC falling", run_values("delay", "fall_ns"), 2, "ns", SLICER),
         ("Strobe-to-DEC delay, core configuration", row_values("dowchop_core", "delay"), 2, "ns",
          NETLISTS[("dowchop_core", "delay")]),
+        ("Strobe-to-DEC delay, slicer configuration", row_values("dowchop_slicer", "delay"), 2, "ns",
+         NETLISTS[("dowchop_slicer", "delay")]),
         ("Supply current, 32 MHz, reference excluded", row_values("dowchop", "supply"), 1, "uA",
          NETLISTS[("dowchop", "supply")]),
         ("Supply current of the analog core", run_values("supply", "analog_ua"), 1, "uA",
@@ -307,10 +311,13 @@ def characteristics_table(signoff, runs):
         ("Supply current of the sequencer", run_values("supply", "digital_ua"), 1, "uA",
          NETLISTS[("dowchop", "supply")]),
         ("Input-referred noise, a .noise estimate", row_values("dowchop", "noise"), 1, "uV rms",
-         "extracted core"),
-        ("Preamplifier gain, DC sweep of +/-1 mV", row_values("dowchop", "gain"), 2, "V/V", "extracted core"),
+         NETLISTS[("dowchop", "noise")]),
+        ("Preamplifier gain, DC sweep of +/-1 mV", row_values("dowchop", "gain"), 2, "V/V",
+         NETLISTS[("dowchop", "gain")]),
         ("Preamplifier gain, AC at low frequency in the noise bench", run_values("noise", "gain"), 2,
-         "V/V", "extracted core"),
+         "V/V", NETLISTS[("dowchop", "noise")]),
+        ("Input current at the sample instant, 25 to 150 mV off", row_values("dowchop", "input_current"),
+         3, "uA", NETLISTS[("dowchop", "input_current")]),
         (f"Test-mode readout against the residual, worst of {len(testmode)} samples",
          testmode_worst, 3, "mV", SLICER),
         ("Tester readout error, 101 decisions a step", row_values("dowchop", "tester_readout"), 3,
@@ -402,7 +409,7 @@ def offset_tables(mc, runs):
         text += "\n" + list_table(title, ["Parameter", *bench_corners, "Unit"], rows)
 
     text += "\n" + figure("residual_offset.png",
-                          f"Residual offset by chopped bisection, extracted core ({mc.run}).")
+                          f"Residual offset by chopped bisection, extracted slicer ({mc.run}).")
     return text
 
 
@@ -524,14 +531,14 @@ def ranges_tables(corners):
                cell(row, "phasegen.track_to_chop_ns", 2), cell(row, "phasegen.share_to_strobe_ns", 2),
                cell(row, "latch_memory.shift_mv", 3), cell(row, "decode.errors", 0)]
               for row in rows]
-    title = (f"Preamplifier and switches over the ranges and at the crossings, extracted core "
-             f"with static switch drives ({corners.run})")
+    title = (f"Preamplifier and switches over the ranges and at the crossings, extracted "
+             f"slicer with its phase generator held ({corners.run})")
     text = banner(["corners"]) + list_table(
         title, ["Corner", "Gain", "Output CM (V)", "Chopper (kOhm)",
                 "Track switch (kOhm)", "Settled", "Tail margin (V)"], first)
     title = (f"Noise, phases, latch memory and decode over the ranges and at the crossings "
-             f"({corners.run}). Noise is a .noise estimate of the extracted core, the phase "
-             f"gaps come from the extracted core with the schematic phase generator, latch "
+             f"({corners.run}). Noise is a .noise estimate of the extracted slicer, the phase "
+             f"gaps come from the extracted slicer with its drawn phase generator, latch "
              f"memory from the {STRONGARM_NETLIST}, and decode from the whole slicer "
              f"({SLICER})")
     text += "\n" + list_table(
@@ -746,7 +753,7 @@ def model_table(model, blocks, mc):
             raise DatasheetError(f"{model.path}: {corner} has no block parameters in {blocks.path}")
         sources = [(f"model, drawn from {len(measured[corner])} samples", values)]
         if corner in transistor:
-            sources.append(("extracted core", transistor[corner]))
+            sources.append(("extracted slicer", transistor[corner]))
         for source, numbers in sources:
             figures = residual_statistics(numbers)
             rows.append([corner, source, str(figures["samples"]), fixed(figures["mean"], 3),
@@ -754,18 +761,18 @@ def model_table(model, blocks, mc):
                          count_of(figures["within_1mv"], figures["samples"]),
                          count_of(figures["within_0p3mv"], figures["samples"])])
     title = (f"Residual offset of the real-number model ({model.run}) and of the extracted "
-             f"core by the test-mode bench ({mc.run})")
+             f"slicer by the test-mode bench ({mc.run})")
     text = banner(["model_distribution", "model_blocks", "mc"]) + list_table(
         title, ["Corner", "Netlist", "Samples", "Mean (mV)", "Sigma (mV)", "Worst (mV)",
                 "Within 1 mV", "Within 0.3 mV"], rows)
     text += "\n" + figure("model_offset.png",
-                          f"Residual offset of the model and of the extracted core, each "
+                          f"Residual offset of the model and of the extracted slicer, each "
                           f"as a share of its samples ({model.run}; {mc.run}).")
     return text
 
 
 def residual_histograms(model, mc):
-    """Residuals of the model and of the extracted core by corner, all inside the plot."""
+    """Residuals of the model and of the extracted slicer by corner, all inside the plot."""
     model_values = by_corner(model, "residual_mv")
     transistor = by_corner(mc, "threshold_chopped_mv")
     for record, values in ((model, model_values), (mc, transistor)):
@@ -985,15 +992,16 @@ def area_table(signoff):
         if not row["note"].endswith(" check"):
             continue
         name = row["row"].rpartition(".")[2]
-        labels = {"area_um2": ("Area of the drawn core", 0, "um^2"),
-                  "wiring_fF": ("Wiring capacitance of the extraction", 1, "fF")}
+        cell = row["row"].rpartition(".")[0]
+        labels = {"area_um2": (f"Area of {cell}", 0, "um^2"),
+                  "wiring_fF": (f"Wiring capacitance of {cell}", 1, "fF")}
         if name in labels:
             label, digits, unit = labels[name]
             rows.append([label, fixed(signoff.number(row, "value"), digits), unit,
                          f"extracted layout, {row['note']} of {row['configuration']}"])
     if not any(row[0].startswith("Area") for row in rows):
-        raise DatasheetError(f"{signoff.path}: no area figure of the extracted core")
-    title = f"Area of the core from its extraction ({signoff.run})"
+        raise DatasheetError(f"{signoff.path}: no area figure of a drawn cell")
+    title = f"Area of the drawn cells from their extraction ({signoff.run})"
     return banner(["signoff"]) + list_table(title, ["Parameter", "Value", "Unit", "Netlist"], rows)
 
 

@@ -149,7 +149,7 @@ def test_model_is_set_beside_the_extracted_core(folders):
     cold = [0.1, -0.1, 0.2, -0.2, 0.0, 0.35, -0.35, 0.05, -0.05, 1.1]
     assert cells[8:24] == ["ss_cold", "model, drawn from 4 samples", "10", "0.110",
                            f"{np.std(cold, ddof=1):.3f}", "1.100", "9 of 10", "7 of 10",
-                           "ss_cold", "extracted core", "4", "0.275",
+                           "ss_cold", "extracted slicer", "4", "0.275",
                            f"{np.std([0.1, -0.4, 0.2, 1.2], ddof=1):.3f}", "1.200", "3 of 4", "2 of 4"]
     assert cells[25] == "model, drawn from 3 samples"
     assert "(``make model-mc (seed 1)``, commit 0123abc)" in text
@@ -382,10 +382,11 @@ def test_sequencer_flow_run_without_a_figure_fails(folders):
         datasheet.generate(*folders)
 
 
-def test_area_of_the_core(folders):
+def test_area_of_each_drawn_cell(folders):
     generate(folders)
     rows = table_rows((folders[1] / "area.rst").read_text())
-    assert rows["Area of the drawn core"][:2] == ["9000", "um^2"]
+    assert rows["Area of dowchop_core"][:2] == ["9000", "um^2"]
+    assert rows["Area of dowchop_slicer"][:2] == ["12600", "um^2"]
 
 
 # -----------------------------------------------------------------------------
