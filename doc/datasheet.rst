@@ -23,22 +23,25 @@ polarity, and then shares their charge. The signal adds, and the offset and
 decides, and a NAND SR latch holds the decision on DEC. A sequencer in
 SystemVerilog makes four decisions a symbol and gives their majority on SYM.
 
-The analog core is drawn and extracted. The phase generator is simulated as
-its schematic and the sequencer as its RTL or as kit cells. Every figure below
-says whether it comes from the real-number model, a schematic or the
-extracted core, and names the run that made it by command and commit.
-"Extracted core" means the extraction of the drawn core, capacitance only,
-with the phase generator as schematic unless the table says otherwise.
+The whole slicer is drawn and extracted: a bias leaf, the analog core and
+the phase generator. The sequencer is simulated as its RTL or as kit cells.
+Every figure below says whether it comes from the real-number model, a
+schematic or an extraction, and names the run that made it by command and
+commit. "Extracted slicer" means the flat extraction of the drawn slicer,
+capacitance only, and "extracted core" the extraction of the core alone,
+with the bias leaf and the phase generator as schematics.
 
 2. Block diagram
 ================
 
 The next diagram shows the blocks of the slicer and the signals between them.
-The five analog blocks in the dashed box form the drawn core.
+The five analog blocks in the dashed box form the drawn core. The bias leaf,
+the core and the phase generator form the drawn slicer.
 
 ::
 
-   IREF ---------------------------+
+   IREF --->[bias leaf]--- NB -----+
+   EN   ---------^                 |
             +- - - - - - - - - - - | - - - - - - - - - - - - - - - - - - - - - - - - - - - - -+
             '  +---------+    +----v----+    +----------------+    +---------+    +-------+   '
    INP  ----'->|  input  |--->|   pre-  |--->| output chopper |--->|StrongARM|--->|NAND SR|-----+---> DEC
@@ -76,8 +79,12 @@ The pins of the IP are listed in the next table.
      - Differential input, common mode 1.1 V (1.0 V to 1.2 V)
    * - IREF
      - analog in
-     - 10 uA reference current into a diode-connected NMOS, not counted in
-       the supply current
+     - 10 uA reference current into the bias leaf's diode-connected NMOS,
+       not counted in the supply current
+   * - EN
+     - in
+     - Bias enable of the drawn slicer; low holds NB and every tail off.
+       Benches hold it high
    * - CLK
      - in
      - 32 MHz clock, 50% duty
@@ -108,13 +115,16 @@ The pins of the IP are listed in the next table.
 ----------------
 
 One decision takes two clocks, the four half-cycles h0 to h3 in the next
-table. Pair C_A resets for about 1 ns and then tracks in the low half of the
-first clock, and C_B does the same in the low half of the second. The two
-pairs share in the next high half, and the StrongARM strobes in the low half
-that follows. The share and strobe of decision k therefore fall in h0 and h1
-of decision k+1. The phase generator turns a switch on only after the
-switches that must not overlap with it are sensed off, and CHOP changes only
-after the track switch that closes the previous sample has opened.
+table. Pair C_A resets and then tracks in the low half of the first clock,
+and C_B does the same in the low half of the second. The reset of C_A starts
+only once the share is sensed off, so it lasts 0.3 to 1.0 ns over the
+corners against 0.8 to 1.6 ns for C_B on the extracted slicer (dowchop design
+faults, section 18). The two pairs share in the next high half, and the
+StrongARM strobes in the low half that follows. The share and strobe of
+decision k therefore fall in h0 and h1 of decision k+1. The phase generator
+turns a switch on only after the switches that must not overlap with it are
+sensed off, and CHOP changes only after the track switch that closes the
+previous sample has opened.
 
 .. list-table:: Phases of one decision by clock half
    :header-rows: 1

@@ -9,8 +9,9 @@ Run as ``python3 -m dowchop.pairs NETLIST [CORE [LANE]]``. Each net's total
 is the sum of every extracted capacitor on it. The coupling of the strobe and
 of the pair drives onto each plate is printed too, because a drive that
 couples more to one side than to the other is an input offset. In a flat
-extraction of the slicer the core's nets carry the prefix CORE (XLANE_XCORE_),
-and LANE (XLANE_) adds a table of the complementary phase drives.
+extraction of the slicer the core's nets carry the prefix CORE (XLANE_XCORE_)
+and the phase drives the prefix LANE (XLANE_), which also adds a table of the
+complementary drive pairs.
 """
 
 from __future__ import annotations
@@ -92,8 +93,9 @@ def main(argv):
     print()
     print("| Drive | onto BP (fF) | onto BN (fF) | onto AP (fF) | onto AN (fF) |")
     print("|---|---|---|---|---|")
+    drives = argv[2].upper() if len(argv) > 2 else core
     for drive in DRIVES:
-        row = [couplings.get(tuple(sorted((core + drive, core + net))), 0.0) * 1e15
+        row = [couplings.get(tuple(sorted((drives + drive, core + net))), 0.0) * 1e15
                for net in ("BP", "BN", "XOUT_AP", "XOUT_AN")]
         print(f"| {drive} | " + " | ".join(f"{entry:.3f}" for entry in row) + " |")
     return 0

@@ -2,8 +2,8 @@
 .subckt dowchop_slicer VSS
 Cw0 xlane_xcore_BP VSS 2.0f
 Cw1 xlane_xcore_BN VSS 2.0f
-Cw2 xlane_xcore_STB xlane_xcore_BP 0.30f
-Cw3 xlane_xcore_STB xlane_xcore_BN 0.10f
+Cw2 xlane_STB xlane_xcore_BP 0.30f
+Cw3 xlane_STB xlane_xcore_BN 0.10f
 Cw4 xlane_xcore_SETN VSS 11.5f
 Cw5 xlane_xcore_RSTN VSS 11.0f
 Cw6 xlane_xcore_SETN xlane_xcore_RSTN 0.5f

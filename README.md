@@ -14,13 +14,16 @@ cancel. A StrongARM latch on the C_B plates decides, and a NAND SR latch holds
 the decision on DEC. A SystemVerilog sequencer makes four decisions a symbol and
 outputs their majority on SYM.
 
-The core is drawn by a gdstk script and passes DRC and LVS, and every row
-that simulates it runs on its extraction. Every binding row of the
+The whole slicer is drawn by gdstk scripts: a bias leaf, the core and the
+phase generator, which pass DRC and LVS together, and every row that
+simulates the slicer runs on its flat extraction. Every binding row of the
 specification is met at its corners. A real-number SystemVerilog model takes
-its parameters from block runs on the extracted core and agrees with the
+its parameters from block runs on the extracted slicer and agrees with the
 transistors on the residual offset, and the sequencer is routed by the kit's
-stock OpenROAD flow with positive slack at its slow and fast corners. The
-stretch row of the residual offset is met too, without margin (section 2).
+stock OpenROAD flow with positive slack at its slow and fast corners. Two
+figures are open (section 2): the stretch row of the residual offset, and
+the project's own row on the input current at the sample instant, which the
+RSSI bank needs.
 
 The datasheet, doc/datasheet.rst, gives the pins, the operation and timing
 of one decision and one symbol, the test-mode procedure for a production
@@ -30,10 +33,14 @@ symbol error rate and the layout.
 ## 1. Blocks
 
 The next diagram shows the blocks of the slicer. The five analog blocks in
-the dashed box form the drawn core.
+the dashed box form the drawn core. The bias leaf, the core and the phase
+generator form the drawn slicer, and the core and the phase generator a
+lane, which takes its tail bias on NB so that several lanes can share one
+bias leaf.
 
 ```
-   IREF ---------------------------+
+   IREF --->[bias leaf]--- NB -----+
+   EN   ---------^                 |
             +- - - - - - - - - - - | - - - - - - - - - - - - - - - - - - - - - - - - - - - - -+
             '  +---------+    +----v----+    +----------------+    +---------+    +-------+   '
    INP  ----'->|  input  |--->|   pre-  |--->| output chopper |--->|StrongARM|--->|NAND SR|-----+---> DEC
@@ -59,13 +66,15 @@ The files of each block are listed in the next table.
 | Block | File | Contents |
 |---|---|---|
 | input chopper | spice/dowchop_inchop.spice | four lvt transmission gates, straight and crossed |
-| preamplifier | spice/dowchop_preamp.spice | nfet_01v8_lvt pair (ABBA), res_high_po loads, self-cascode tail mirror 1:4 from IREF |
+| preamplifier | spice/dowchop_preamp.spice | nfet_01v8_lvt pair (ABBA), res_high_po loads, cascode tail mirror 1:4 from NB, output clamp, neutralization capacitors |
 | output chopper | spice/dowchop_outchop.spice | polarity-selecting track switches, pair resets, share switches, four MIM sampling capacitors, each two 3.5 x 3.5 um units, latch-load replica and trim capacitors on C_A, shielded plate buses |
 | StrongARM latch | spice/dowchop_strongarm.spice | nfet_01v8 input pair 16/0.5 um on the C_B plates |
 | SR latch | spice/dowchop_srlatch.spice | non-inverting isolation buffers, NAND SR latch on the active-low StrongARM outputs, DEC buffer |
-| phase generator | spice/dowchop_phasegen.spice | break-before-make gating of requests and CHOP, reset pulses, switch and strobe drivers |
+| bias leaf | spice/dowchop_bias.spice, layout/part_bias.py | self-cascode reference branch on IREF, whose gate line NB feeds every tail, and a power-down NMOS that holds NB at VSS while EN is low |
+| phase generator | spice/dowchop_phasegen.spice, layout/part_phasegen.py | break-before-make gating of requests and CHOP, reset pulses, switch and strobe drivers, drawn in two rows of kit transistors under the core |
 | core | spice/dowchop_core.spice, layout/dowchop_core.py | input chopper, preamplifier, output chopper, StrongARM and SR latch with the wires between them |
-| slicer | spice/dowchop_slicer.spice | core, phase generator and estimated phase wire loads |
+| lane | spice/dowchop_lane.spice | core and phase generator with the phase wires between them, biased through NB |
+| slicer | spice/dowchop_slicer.spice, layout/dowchop_slicer.py | bias leaf and one lane, the drawn cell that the benches simulate |
 | sequencer | rtl/dowchop_seq.sv, flow/ | phase requests, capture of DEC, vote, test mode; its OpenROAD flow |
 | model | rtl/dowchop_model.sv | real-number model of the core with the sequencer RTL |
 
