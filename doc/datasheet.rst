@@ -462,25 +462,32 @@ rate at the specified 2 mV, and the plot below it shows every point.
 7. Area and layout
 ==================
 
-7.1 Analog core
----------------
+7.1 Slicer
+----------
 
-The drawn core is 149.9 um wide and 60.0 um high (``make layout``). The next
-table gives its area and wiring capacitance from the extraction in the CI
-run.
+The drawn slicer is 166.9 um wide and 75.5 um high (``make layout``). The
+analog core (149.9 x 60.0 um) sits in one row with the bias leaf
+(14.0 x 60.0 um) on its left, so that NB and the two inputs cross from the
+leaf into the core on straight metal 2. The phase generator (130.9 x 15.5 um)
+lies under the core with its VSS rail against the core's, and each of its
+outputs rises on one straight metal 2 wire to the core pin above it. A metal 1
+strap right of the core joins the phase generator's VDD rail to the core's.
+The core and the phase generator form the lane, which takes NB as a pin. The
+next table gives the area and wiring capacitance of each drawn cell from its
+extraction in the CI run.
 
 .. include:: datasheet/area.rst
 
 .. figure:: plots/layout.png
 
-   Drawn core, plotted by ``make layout`` (the plot was committed with commit
-   97d897f).
+   Drawn slicer, plotted by ``make layout`` (the plot was committed with
+   commit f0c6530).
 
 The core places three parts, each drawn from the kit's Magic device
 generators, and joins them with straight metal 2 wires. The matching drawn
-in each part is listed in the next table.
+in each part of the slicer is listed in the next table.
 
-.. list-table:: Matching drawn in each part of the core
+.. list-table:: Matching drawn in each part of the slicer
    :header-rows: 1
    :widths: 25 75
 
@@ -492,8 +499,10 @@ in each part is listed in the next table.
    * - Preamplifier
      - Input pair in one row as dummy, A, B, B, A, dummy, with six 11 um
        fingers a device. Loads as two 33.25 um segments each, interleaved
-       with dummy segments. Tail and reference mirrors as unit devices side
-       by side
+       with dummy segments. Tail mirror as unit devices side by side with a
+       dummy at each row end. The output clamp and the neutralization
+       capacitors drawn as mirror images about the axis, each capacitor over
+       its clamp device, with the output wires shielded where they cross
    * - Output chopper
      - Each sampling capacitor as two 3.5 x 3.5 um units in a
        common-centroid column (B, A, A, B from the axis outward, mirrored
@@ -509,12 +518,21 @@ in each part is listed in the next table.
        first isolation inverters, which sit beside the StrongARM. Where they
        cross onto the opposite gates, SETN runs in metal 3 and RSTN in
        metal 2, and a 1.4 um metal-3 strap on RSTN balances the two
+   * - Bias leaf
+     - Reference mirror and cascode drawn as the tail's unit devices on the
+       tail's rows, each between two dummies, so that the 1:4 mirror sees
+       the same device and row on both sides
+   * - Phase generator
+     - Two rows of kit transistors about a shared VDD rail, each gate from
+       a template of the schematic's sizes. The two drivers of each
+       complementary pair are mirror images, and their outputs rise to the
+       core on straight metal 2 wires of one length
 
 Supply, ground and tail currents run in metal 1 or above with via arrays.
 The next table gives the extracted wiring capacitance of each mirrored pair
 of nets as ``make layout`` prints it.
 
-.. list-table:: Wiring capacitance of the mirrored nets, extracted layout (``make layout``)
+.. list-table:: Wiring capacitance of the mirrored nets, extracted slicer (``make layout``, commit f0c6530)
    :header-rows: 1
 
    * - Nets
@@ -522,9 +540,9 @@ of nets as ``make layout`` prints it.
      - N side (fF)
      - Difference (fF)
    * - Preamplifier outputs POUTP, POUTN
-     - 56.857
-     - 56.771
-     - +0.086
+     - 84.057
+     - 83.985
+     - +0.072
    * - A plates AP, AN
      - 32.372
      - 32.377
@@ -546,6 +564,58 @@ The strobe couples 0.040 fF onto BP and 0.039 fF onto BN. Every sampling,
 reset and share drive couples equally onto both plates of each pair, to
 within 1 aF. The difference on POUTP is a common load of both chopper states,
 which chopping cancels.
+
+The two nets of each complementary drive pair run to the core on wires of
+equal length, but they differ in load, as the next table gives (same run).
+The complement of each pair (CSB, TASB and the others) also drives the
+input of its partner's driver and, for the track and chopper drives, a
+break-before-make sense inverter, so all but RBB carry 1 to 10 fF more.
+Each drive reaches both plates of a pair alike, so the difference moves the
+two halves of a transmission gate apart in time, not the two plates.
+
+.. list-table:: Wiring capacitance of the complementary drives, extracted slicer (``make layout``, commit f0c6530)
+   :header-rows: 1
+
+   * - Drives
+     - True (fF)
+     - Complement (fF)
+     - Difference (fF)
+   * - CS, CSB
+     - 9.214
+     - 14.771
+     - -5.557
+   * - CX, CXB
+     - 9.188
+     - 14.585
+     - -5.397
+   * - TAS, TASB
+     - 13.576
+     - 14.585
+     - -1.010
+   * - TAX, TAXB
+     - 10.819
+     - 17.058
+     - -6.239
+   * - TBS, TBSB
+     - 10.787
+     - 21.113
+     - -10.326
+   * - TBX, TBXB
+     - 11.189
+     - 21.686
+     - -10.498
+   * - RA, RAB
+     - 13.170
+     - 18.684
+     - -5.514
+   * - RB, RBB
+     - 14.287
+     - 13.094
+     - +1.194
+   * - SH, SHB
+     - 11.026
+     - 14.849
+     - -3.824
 
 7.2 Sequencer
 -------------

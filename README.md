@@ -160,13 +160,17 @@ The test command is
     make check
 
 which installs the Python package, builds the d_cosim library, the
-synthesized sequencer and the core's GDS, writes the device tables, runs
-pytest and the logic benches, regenerates the datasheet's tables and plots
-from the committed records, prints signoff/pending and runs `signoff run` on
-signoff/dowchop_core.toml (DRC, LVS, extraction, the extracted delay row and
-the layout fault) and on signoff/dowchop.toml (every row of the
-specification, the model, the logic benches, the sequencer's flow and three
-planted faults). .ci/run calls it.
+synthesized sequencer and the GDS of the core and of the slicer, writes the
+device tables, runs pytest and the logic benches, regenerates the
+datasheet's tables and plots from the committed records, prints
+signoff/pending and runs `signoff run` on signoff/dowchop_core.toml (DRC,
+LVS, extraction, the extracted delay row and the layout fault), on
+signoff/dowchop_slicer.toml (DRC, LVS and extraction of the whole drawn
+slicer and its extracted delay row) and on signoff/dowchop.toml (every row
+of the specification on the extracted slicer, the model, the logic benches,
+the sequencer's flow and three planted faults). .ci/run calls it.
+signoff/dowchop_macro.limits.toml is locked for the drop-in macro, which is
+not built yet, so no configuration includes it.
 
 The other targets are listed in the next table.
 
@@ -176,7 +180,7 @@ The other targets are listed in the next table.
 | `make typ` | decode at tt, and a +50 mV symbol before a -2 mV one at each alignment of 0 to 7 clocks |
 | `make corners` | preamplifier, phase generator, noise and latch-memory benches over the ranges, and decode at the crossings |
 | `make mc` | residual and raw offsets of the 40 samples at ss_cold and ss_hot by bisection, and the StrongARM alone |
-| `make layout` | the core's GDS, its sign-off, the mirrored-pair table, the layout plot and every row on the extraction |
+| `make layout` | the GDS of the core and the slicer, their sign-off, the mirrored-pair and drive tables of the slicer, the layout plot and every row on the extraction |
 | `make testmode SEED=7` | the test-mode bisection of two mismatch samples of the draw SEED (seeds 70001 and 70002 for SEED=7) |
 | `make model` | the model bench on five samples at ss_hot, with a table of block parameters and both residuals |
 | `make model-mc` | the model bench on 40 samples at each ss corner, then the records of the block parameters, of 1000 model samples and of the symbol error rate (about 15 minutes on 8 cores) |
