@@ -118,8 +118,8 @@ One decision takes two clocks, the four half-cycles h0 to h3 in the next
 table. Pair C_A resets and then tracks in the low half of the first clock,
 and C_B does the same in the low half of the second. The reset of C_A starts
 only once the share is sensed off, so it lasts 0.3 to 1.0 ns over the
-corners against 0.8 to 1.6 ns for C_B on the extracted slicer (dowchop design
-faults, section 18). The two pairs share in the next high half, and the
+ranges against 0.7 to 1.6 ns for C_B on the extracted slicer (``make
+corners``, commit f5ed9ea, and dowchop design faults, section 18). The two pairs share in the next high half, and the
 StrongARM strobes in the low half that follows. The share and strobe of
 decision k therefore fall in h0 and h1 of decision k+1. The phase generator
 turns a switch on only after the switches that must not overlap with it are
@@ -320,10 +320,14 @@ The sign-off corners are defined in the next table.
 6.2 Sign-off rows
 -----------------
 
-The next table gives every row of the two sign-off configurations with its
-limit, its worst figure and its status in the CI run. The row
+The next table gives every row of the three sign-off configurations with
+its limit, its worst figure and its status in the CI run. The row
 ``offset_stretch`` is the stretch row, which is printed and gates nothing.
-The rows ``tester_readout`` and ``latch_memory`` are the project's own.
+The rows ``tester_readout``, ``latch_memory``, ``model_corners`` and
+``input_current`` are the project's own. The input current at the sample
+instant, which the RSSI bank needs, misses its 0.2 uA at ss_hot and stands
+open as out of reach after three recorded attempts (dowchop design faults,
+section 17).
 
 .. include:: datasheet/signoff.rst
 
@@ -395,8 +399,8 @@ charge of C_A and C_B. The StrongARM is modelled by an offset and a
 clock-to-DEC delay, and the SR latch holds its decision.
 
 The parameters of the model are measured by the model bench, one ngspice run
-of the extracted core with the schematic phase generator and the sequencer
-RTL in d_cosim for each corner and mismatch sample. With the clock held, the
+of the extracted slicer and the sequencer RTL in d_cosim for each corner and
+mismatch sample. With the clock held, the
 input steps to +3 mV and -3 mV in each chopper state, and the settled levels
 of the preamplifier output give the gain and raw offset of that state. The
 fraction of the settled level that C_A reaches in its track window gives the
@@ -411,15 +415,16 @@ fall in the same 0.05 mV bracket.
 
 The model leaves out the charge that each sampling switch injects as it
 opens and the coupling of the chopper's transitions through the open
-sampling switches. In the model bench at ss_cold, seed 30001 (``signoff sim``
-of the model bench), these put the shared plate voltage 0.5 mV above the
+sampling switches. In the model bench at ss_cold, seed 30001, on the
+extracted core before the slicer was drawn (``signoff sim`` of the model
+bench), these put the shared plate voltage 0.5 mV above the
 model's with the chopper frozen and within 0.03 mV of it with the chopper
 running. Because the StrongARM's threshold is taken in frozen PHASE 0, this
 difference is most of the model's error in the tables below. It also leaves
 out the 2.55 fF between each A and B plate, through which the held pair A
 follows pair B's track by about 2% (dowchop design faults, section 16).
 The runs of ``make model-mc`` and their records were made at commit
-96a7be1.
+f5ed9ea.
 
 The next table gives the mean and sigma of every block parameter over the
 samples of each corner, with the raw offsets referred to the preamplifier
@@ -437,7 +442,7 @@ For the distribution, 1000 model samples a corner are drawn from the mean
 and covariance of the measured block parameters, so the raw offsets of the
 two chopper states keep their correlation, and the delay is taken at its
 mean. The next table gives their residual offset, again by the model's
-bisection at 0.05 mV, beside the residual of the extracted core from the
+bisection at 0.05 mV, beside the residual of the extracted slicer from the
 test-mode bench of section 6.4. The histogram shows both as a share of
 samples, with the 1 mV limit dashed.
 
@@ -448,7 +453,7 @@ samples, with the 1 mV limit dashed.
 
 The symbol error rate is counted on the real-number model, because such runs
 are too long for transistors. Decision noise is added at the input at the
-.noise estimate of the extracted core at each corner, taken from the sign-off
+.noise estimate of the extracted slicer at each corner, taken from the sign-off
 record that the run names, and a pseudo-random symbol pattern is decoded at
 each amplitude from 0.5 mV to 3 mV. The rate is counted for the median and
 the worst of the 1000 model samples of each corner in section 6.7, with the

@@ -82,23 +82,25 @@ The files of each block are listed in the next table.
 
 The next table gives each row of the specification and each row of the
 project's own with its figure from the whole `signoff run` of
-signoff/dowchop.toml that CI made on a clean clone (section 3). The slicer
-benches simulate the extracted core with the schematic phase generator and
-the sequencer, so the tool labels their rows "on the schematic" for the phase
-generator. The gain and noise rows simulate the extracted core alone, and the
-latch-memory row the schematic StrongARM and SR latch.
+signoff/dowchop.toml that CI made on a clean clone of commit 4491547
+(section 3). Every slicer bench simulates the flat extraction of the drawn
+slicer (bias leaf, core and phase generator) with the sequencer, so the tool
+labels their rows "on the schematic" only for the sequencer and the kit's
+DEC load flop. The gain and noise rows hold the slicer's phase generator
+static, and the latch-memory row simulates the schematic StrongARM and SR
+latch.
 
 | Row | Limit | Figure | Corners | Netlist |
 |---|---|---|---|---|
-| decode_typ, decode | 0 errors | 0 errors in 12 symbols at each corner | tt, ss_cold, ss_hot, ff_hot | extracted core, schematic phase generator, sequencer in d_cosim |
-| delay | at most 3 ns | 1.62 ns | ss_cold | as decode |
+| decode_typ, decode | 0 errors | 0 errors in 12 symbols at each corner | tt, ss_cold, ss_hot, ff_hot | extracted slicer, sequencer in d_cosim |
+| delay | at most 3 ns | 1.63 ns | ss_cold | as decode |
 | offset | 38 of 40 within 1 mV | 40 of 40 at ss_cold and at ss_hot | ss_cold, ss_hot | as decode |
-| offset_stretch (printed, gates nothing) | 38 of 40 within 0.3 mV | 38 of 40 at ss_cold and at ss_hot, met | ss_cold, ss_hot | as decode |
-| noise (a .noise estimate) | at most 300 uV rms | 57.4 uV rms at ff_hot, 37.6 at ss_cold | tt, ss_cold, ss_hot, ff_hot | extracted core |
-| supply | at most 100 uA | 76.6 uA (65.6 analog, 11.0 sequencer) | tt | extracted core, schematic phase generator, sequencer as kit cells |
-| testmode | at most 0.3 mV | 0.072 mV, worst of 10 samples | tt | as decode |
-| gain | at least 12 | 15.10 | ss_cold | extracted core |
-| model | at most 0.3 mV | 0.05 mV, worst of 5 samples | tt, 5 samples | as decode, against the model in Icarus |
+| offset_stretch (printed, gates nothing) | 38 of 40 within 0.3 mV | 38 of 40 at ss_cold, 35 of 40 at ss_hot, missed | ss_cold, ss_hot | as decode |
+| noise (a .noise estimate) | at most 300 uV rms | 48.5 uV rms at ff_hot, 35.2 at ss_cold | tt, ss_cold, ss_hot, ff_hot | extracted slicer, phases held |
+| supply | at most 100 uA | 87.3 uA (75.3 analog, 12.0 sequencer) | tt | extracted slicer, sequencer as kit cells |
+| testmode | at most 0.3 mV | 0.044 mV, worst of 10 samples | tt | as decode |
+| gain | at least 12 | 15.10 | ss_cold | extracted slicer, phases held |
+| model | at most 0.3 mV | 0.10 mV, worst of 5 samples | tt, 5 samples | as decode, against the model in Icarus |
 | model_corners (own row) | at most 0.3 mV | 0.05 mV at ss_cold, 0.10 mV at ss_hot and at ff_hot, worst of 5 samples each | ss_cold, ss_hot, ff_hot, 5 samples each | as model |
 | logic_bench | 0 failed checks | 0 of 1686 | tt | sequencer RTL around the model, in Verilator |
 | logic_reset | 0 unknown outputs | 0 | tt | sequencer RTL in Icarus |
@@ -106,26 +108,41 @@ latch-memory row the schematic StrongARM and SR latch.
 | flow_derate | at least 5% | 5% on cells and nets, early and late | the flow's own | as flow_route |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | 9.05 ns and 0.65 ns | ss, -40 C, 1.60 V | as flow_route, with extracted parasitics |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | 10.09 ns and 0.16 ns | ff, -40 C, 1.95 V | as flow_route, with extracted parasitics |
-| tester_readout (own row) | at most 0.3 mV | 0.034 mV at ff_hot | tt, ss_cold, ss_hot, ff_hot | noise estimate of the extracted core |
+| tester_readout (own row) | at most 0.3 mV | 0.019 mV at every corner | tt, ss_cold, ss_hot, ff_hot | noise estimate of the extracted slicer |
 | latch_memory (own row) | at most 0.05 mV | 0, under the bench's 4 uV resolution at the latch | ss_cold | schematic StrongARM and SR latch with extracted wire loads |
+| input_current (own row, open) | at most 0.2 uA | 0.284 uA at ss_hot, missed; 0.132 at ss_cold, 0.068 at tt, 0.063 at ff_hot | tt, ss_cold, ss_hot, ff_hot | as decode |
 
 The delay row is also judged by signoff/dowchop_core.toml on the extracted
-core: 1.63 ns at ss_cold, with zero DRC errors and an LVS match (same CI
-run).
+core with the schematic bias leaf and phase generator (1.56 ns at ss_cold)
+and by signoff/dowchop_slicer.toml on the extracted slicer (1.63 ns), each
+with zero DRC errors and an LVS match (same CI run). The slicer is
+166.9 x 75.5 um, 12601 um^2.
 
-The model bench runs the extracted core once for each corner and sample. It
-measures the gain and raw offset of the preamplifier in each chopper state
-with the clock held, and the settling, the share weight, the StrongARM's
-threshold at the shared plates and the clock-to-DEC delay from the plate
-voltages and DEC with the choppers frozen in PHASE 0. It then bisects the
-chopped threshold of the transistors, and the model bisects it again on
-those parameters. Both bisections resolve 0.05 mV. Over the 40 samples at
-each ss corner of `make model-mc` (commit 96a7be1) the model agrees within
-0.15 mV, and the raw offset of PHASE 0 from the preamplifier's own run and
-from the slicer's thresholds differs by 0.045 mV sigma against 0.82 mV of raw
-offset sigma, so both come from one mismatch draw. 1000 model samples drawn
-from these block parameters have a residual sigma of 0.135 mV at ss_cold and
-0.160 mV at ss_hot, all within 1 mV, and 976 and 940 of 1000 within 0.3 mV.
+The input-current row is the project's own and serves the RSSI bank, whose
+thresholds rest on the current that a lane far from its threshold draws at
+its sample instant. It is open after three recorded attempts (signoff/pending
+and dowchop design faults, section 17): at ss_hot the conducting input
+device sits in triode behind the output clamp. The stretch row was met with
+38 of 40 at both corners on the extracted core alone and is missed at ss_hot
+on the extracted slicer, 35 of 40 on the locked draw and 35 of 40 on a second
+draw (seed 2). On this draw the StrongARM's offset at the shared plates has a
+sigma of 2.06 mV, the same as the StrongARM alone (2.04 mV), where the draw
+of the core alone gave 1.58 mV.
+
+The model bench runs the extracted slicer once for each corner and sample.
+It measures the gain and raw offset of the preamplifier in each chopper
+state with the clock held, and the settling, the share weight, the
+StrongARM's threshold at the shared plates and the clock-to-DEC delay from
+the plate voltages and DEC with the choppers frozen in PHASE 0. It then
+bisects the chopped threshold of the transistors, and the model bisects it
+again on those parameters. Both bisections resolve 0.05 mV. Over the 40
+samples at each ss corner of `make model-mc` (commit f5ed9ea) the model
+agrees within 0.15 mV, and the raw offset of PHASE 0 from the preamplifier's
+own run and from the test-mode thresholds of `make mc` differs by 0.014 mV
+sigma against 0.76 to 0.78 mV of raw offset sigma, so both come from one
+mismatch draw. 1000 model samples drawn from these block parameters have a
+residual sigma of 0.163 mV at ss_cold and 0.202 mV at ss_hot, all within
+1 mV, and 938 and 864 of 1000 within 0.3 mV.
 
 The sequencer routes to 63 cells of 853 um^2 (tap and fill cells left out)
 on a 60 x 60 um die. The kit has no Liberty view at 1.98 V, so the fast
@@ -134,16 +151,8 @@ corner of the flow is taken at 1.95 V.
 The four planted faults are each caught by the check they aim at in the
 same run: the SR latch without its isolation buffers by latch_memory, a
 missing via on the strobe between two leaves by LVS, a metal 1 strap along
-each preamplifier load by gain (8.87 at ss_cold), and a sequencer vote in
-which a tie sets SYM by logic_bench.
-
-The stretch row, missed on the core as first drawn, is met after three
-repairs of the drawing: the StrongARM outputs balanced where they cross, a
-trim capacitor on each A plate, and a shield between the A and B plate buses
-(dowchop design faults, sections 11, 15 and 16). Samples 8 and 12 stay
-outside at both ss corners. The 1000 model samples of `make model-mc` put
-976 of 1000 within 0.3 mV at ss_cold and 940 at ss_hot, so another draw of
-40 samples would meet the row with a chance of about 0.93 and 0.57.
+each preamplifier load by gain, and a sequencer vote in which a tie sets SYM
+by logic_bench.
 
 ## 3. Building and checking
 
@@ -183,7 +192,7 @@ The other targets are listed in the next table.
 | `make layout` | the GDS of the core and the slicer, their sign-off, the mirrored-pair and drive tables of the slicer, the layout plot and every row on the extraction |
 | `make testmode SEED=7` | the test-mode bisection of two mismatch samples of the draw SEED (seeds 70001 and 70002 for SEED=7) |
 | `make model` | the model bench on five samples at ss_hot, with a table of block parameters and both residuals |
-| `make model-mc` | the model bench on 40 samples at each ss corner, then the records of the block parameters, of 1000 model samples and of the symbol error rate (about 15 minutes on 8 cores) |
+| `make model-mc` | the model bench on 40 samples at each ss corner, then the records of the block parameters, of 1000 model samples and of the symbol error rate |
 | `make logic` | the sequencer's own testbench, the testbench around the model, the reset test and the OpenROAD flow |
 | `make datasheet` | the datasheet's tables and plots from the records in doc/records |
 | `make records` | the records of `make mc`, `make corners`, `make testmode` and a sign-off run, from their run folders |
@@ -198,23 +207,25 @@ table.
 
 | Bench | Runs | Simulated a run | Run-minutes | Longest run (s) |
 |---|---|---|---|---|
-| model | 20 | 1.94 us | 25.5 | 83 |
-| offset | 80 | 0.385 us | 22.2 | 23 |
-| testmode | 10 | 2.94 us | 19.4 | 131 |
-| decode | 4 | 3.2 us | 9.3 | 153 |
-| supply | 1 | 1.1 us | 2.2 | 133 |
-| flow (OpenROAD, two threads) | 1 | | 1.4 | 83 |
-| delay (both configurations) | 2 | 0.51 us | 0.8 | 22 |
-| noise, preamp, latch_memory, logic, reset | 8 | | 0.9 | 18 |
-| faults (latch buffers, load strap, sequencer tie, strobe via) | 4 | | 0.6 | 14 |
+| model | 20 | 1.94 us | 38.5 | 127 |
+| offset | 80 | 0.385 us | 36.6 | 37 |
+| testmode | 10 | 2.94 us | 31.8 | 220 |
+| decode | 4 | 3.2 us | 14.4 | 233 |
+| input_current | 4 | 0.61 us | 2.9 | 48 |
+| supply | 1 | 1.1 us | 2.8 | 169 |
+| flow (OpenROAD, two threads) | 1 | | 1.5 | 91 |
+| delay (three configurations) | 3 | 0.51 us | 1.7 | 36 |
+| noise, preamp, latch_memory, logic, reset | 8 | | 1.0 | 22 |
 
-The model bench simulates more time a run than the 1.3 us that the plan
-budgeted, but its two held-clock phases cost little, so its 20 runs take
-about as long as the 80 offset runs. The run-minutes are taken from the
-times of each run folder's files. The whole `.ci/run` on a clean clone of
-commit 3bbc0c8, with an empty HOME, took 12.8 minutes of wall time on 8
+The planted faults took 34 s of wall time in all. The run-minutes are taken
+from the times of each run folder's files, 131 run-minutes in all. The
+drawn phase generator and the flat extraction cost about 45% more
+run-minutes than the extracted core with the schematic phase generator did
+(82 run-minutes at commit 3bbc0c8). The whole `.ci/run` on a clean clone of
+commit 4491547, with an empty HOME, took 19.9 minutes of wall time on 8
 cores, builds, tables and tests included. Its last lines were SIGNOFF PASS
-for signoff/dowchop_core.toml and for signoff/dowchop.toml, which gave the
-figures above.
-`make corners` takes about 8 minutes, `make mc` about 20 minutes and
-`make model-mc` about 15 minutes on 8 cores (commit 96a7be1).
+for signoff/dowchop_core.toml and signoff/dowchop_slicer.toml and SIGNOFF
+OPEN for signoff/dowchop.toml, whose only open item is the input-current row
+of signoff/pending.
+`make corners` takes about 22 minutes, `make mc` about 38 minutes and
+`make model-mc` about 22 minutes on 8 cores (commit f5ed9ea).
