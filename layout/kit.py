@@ -154,5 +154,15 @@ def via(cell, bottom, top, x, y, width=0.0, height=0.0):
         cuts(cell, STACK[index], x - w / 2, y - h / 2, x + w / 2, y + h / 2)
 
 
+def boxes(cell, layer):
+    """Bounding boxes (x0, y0, x1, y1) of the cell's own polygons on one layer."""
+    found = []
+    for polygon in cell.polygons:
+        if (polygon.layer, polygon.datatype) == layer:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            found.append((x0, y0, x1, y1))
+    return found
+
+
 def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))

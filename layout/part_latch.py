@@ -9,7 +9,7 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import (AXIS, DIFF, HEIGHT, MET1, MET2, MET3, MET4, NWELL, VIA1, VIA2, device, label,
+from kit import (AXIS, DIFF, HEIGHT, MET1, MET2, MET3, MET4, NWELL, VIA1, VIA2, boxes, device, label,
                  rails, rect, snap, via, wire)
 
 # -----------------------------------------------------------------------------
@@ -50,15 +50,6 @@ DEC_Y = 52.4
 # -----------------------------------------------------------------------------
 # Placed devices
 # -----------------------------------------------------------------------------
-
-
-def boxes(cell, layer):
-    found = []
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == layer:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((x0, y0, x1, y1))
-    return found
 
 
 class Placed:

@@ -10,7 +10,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dowchop_core  # noqa: E402
-from kit import (DIFF, LI, MET1, MET2, MET3, NWELL, TAP, VIA1, VIA2, device, label,  # noqa: E402
+from kit import (DIFF, LI, MET1, MET2, MET3, NWELL, TAP, VIA1, VIA2, boxes, device, label,  # noqa: E402
                  rect, snap, via)
 
 # -----------------------------------------------------------------------------
@@ -46,15 +46,6 @@ NSDM  = (93, 44)
 # -----------------------------------------------------------------------------
 # Kit transistors
 # -----------------------------------------------------------------------------
-
-
-def boxes(cell, layer):
-    found = []
-    for polygon in cell.polygons:
-        if (polygon.layer, polygon.datatype) == layer:
-            (x0, y0), (x1, y1) = polygon.bounding_box()
-            found.append((x0, y0, x1, y1))
-    return found
 
 
 class Mos:
@@ -140,9 +131,9 @@ class Template:
             self.cell.add(gdstk.Reference(self.n.cell, (k * self.pitch, self.n_y)))
             self.cell.add(gdstk.Reference(self.p.cell, (k * self.pitch, self.p_y)))
         if kind in ("nand2", "nand3"):
-            self.nand()
+            self.stack("n", "p")
         elif kind in ("nor2", "nor3"):
-            self.nor()
+            self.stack("p", "n")
         elif kind == "tg":
             self.transmission()
         else:
@@ -217,42 +208,28 @@ class Template:
         else:
             self.pin("A", 0.32, PIN_Y, stub_from=0.0)
 
-    def nand(self):
+    def stack(self, series, parallel):
+        """NAND (series N, parallel P) or its dual NOR (series P, parallel N).
+
+        The output bar runs at the rail end of the parallel strips, so that
+        the pins can drop past those devices onto tracks short of the bar.
+        """
         last = self.count - 1
         for k in range(self.count):
             self.gate_line(k)
             self.pin("ABC"[k], k * self.pitch + 0.32, PIN_Y, stub_from=k * self.pitch)
             if k < last:
-                self.jumper(k, "n")
-        self.tie(last, "R", "n")
+                self.jumper(k, series)
+        self.tie(last, "R", series)
         for k in range(0, self.count, 2):
-            self.tie(k, "R", "p")
+            self.tie(k, "R", parallel)
             if k < last:
-                self.tie(k + 1, "L", "p")
+                self.tie(k + 1, "L", parallel)
         if self.count == 3:
-            self.jumper(1, "p")
-
-        # The output bar runs at the rail end of the P strips, so that the
-        # pins can drop past the P devices onto tracks short of the bar.
-        x_n, x_p, y = self.strip(0, "L", "n")[0], self.strip(1, "R", "p")[0], self.rail_end("p")
-        self.lane("Y", [(x_n, self.middle("n")), (x_n, y), (x_p, y)])
-
-    def nor(self):
-        last = self.count - 1
-        for k in range(self.count):
-            self.gate_line(k)
-            self.pin("ABC"[k], k * self.pitch + 0.32, PIN_Y, stub_from=k * self.pitch)
-            if k < last:
-                self.jumper(k, "p")
-        self.tie(last, "R", "p")
-        for k in range(0, self.count, 2):
-            self.tie(k, "R", "n")
-            if k < last:
-                self.tie(k + 1, "L", "n")
-        if self.count == 3:
-            self.jumper(1, "n")
-        x_p, x_n, y = self.strip(0, "L", "p")[0], self.strip(1, "R", "n")[0], self.rail_end("n")
-        self.lane("Y", [(x_p, self.middle("p")), (x_p, y), (x_n, y)])
+            self.jumper(1, parallel)
+        x_series, x_parallel = self.strip(0, "L", series)[0], self.strip(1, "R", parallel)[0]
+        y = self.rail_end(parallel)
+        self.lane("Y", [(x_series, self.middle(series)), (x_series, y), (x_parallel, y)])
 
     def transmission(self):
         x = self.n.strip
