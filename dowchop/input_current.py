@@ -48,9 +48,9 @@ def input_currents(time, source_p, pin_p, source_n, pin_n, levels):
         higher, lower = (into_p, into_n) if volts > 0 else (into_n, into_p)
         pick = {}
         for side, current in (("higher", higher), ("lower", lower)):
-            values = {f"{t:.4e}": abs(v) for t, v in zip(instants, np.interp(instants, time, current))}
-            at, _ = worst_case(values, "larger")
-            pick[side] = float(np.interp(float(at), time, current))
+            sampled = [float(value) for value in np.interp(instants, time, current)]
+            index, _ = worst_case({index: abs(value) for index, value in enumerate(sampled)}, "larger")
+            pick[side] = sampled[index]
         found[volts] = pick
     return found
 
