@@ -165,9 +165,12 @@ previous sample has opened.
      - off
      - reset
 
-The sequencer captures DEC on the rising edge that ends h1, 15.6 ns after
-the strobe. The strobe-to-DEC delay is given in section 6.3, and the measured
-break-before-make gaps over the ranges in section 6.6.
+The sequencer captures DEC on the rising edge that ends h1, half a clock
+after the falling CLK edge that starts h1. The strobe-to-DEC delay of section
+6.3 starts at the strobe line inside the slicer, which follows the falling
+CLK edge through the phase generator, so DEC changes later after the falling
+CLK edge than the figure given. The measured break-before-make gaps over the
+ranges are given in section 6.6.
 
 4.2 One symbol
 --------------
@@ -341,6 +344,11 @@ sampling kT/C, a .noise estimate, because ngspice has no periodic noise
 analysis.
 
 .. include:: datasheet/characteristics.rst
+
+The strobe-to-DEC delays are taken from the strobe line at the StrongARM
+inside the slicer, at 50% of the supply, to DEC at 50%. That strobe follows
+the falling CLK edge through the phase generator, so DEC changes later after
+the falling CLK edge at the pin than the figures given.
 
 6.4 Offset distribution
 -----------------------
