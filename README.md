@@ -226,10 +226,11 @@ commit 4491547, with an empty HOME, took 19.9 minutes of wall time on 8
 cores, builds, tables and tests included. Its last lines were SIGNOFF PASS
 for signoff/dowchop_core.toml and signoff/dowchop_slicer.toml and SIGNOFF
 OPEN for signoff/dowchop.toml, whose only open item is the input-current row
-of signoff/pending. The latest `.ci/run` on a clean clone, of commit a7ef1a2,
-with the same circuits and benches and an empty HOME, took 33.1 minutes of
-wall time on an 8-core machine whose runs were slower, over the 30-minute aim:
-its longest decode run took 568 s against the 233 s above. It ended as the
-run of 4491547 did, with the same input-current figure of 0.284 uA at ss_hot.
+of signoff/pending. The latest `.ci/run` on a clean clone, of commit 2346205,
+with the same circuits and benches and an empty HOME, took 13.0 minutes of
+wall time on 8 cores and ended as the run of 4491547 did. An earlier run of
+the same circuits (commit a7ef1a2) on the same machine took 33.1 minutes,
+over the 30-minute aim, while its single runs took about twice as long (its
+longest decode run 568 s against the 233 s above).
 `make corners` takes about 22 minutes, `make mc` about 38 minutes and
 `make model-mc` about 22 minutes on 8 cores (commit f5ed9ea).
